@@ -1,0 +1,63 @@
+ustpa compression bench
+*------------------------------------------------------------------------------
+* compression.sp  eight-step 2.44 GHz ramp, OP1dB and PAE
+*------------------------------------------------------------------------------
+.include $ROOT/netlist/ustpa_top.spice
+.include $ROOT/benches/trim.inc
+.include $ROOT/benches/harness.inc
+
+Vsrc src 0 dc 0 sin(0 0 2.44e9)
+Rsrc src rf_in 50
+Rload rf_out 0 50
+
+.save v(rf_out) i(Vpa) i(Vdrv) v(vdd_pa) v(vdd_drv) v(xdut.d) v(xdut.casg) v(xdut.xcore.s) v(xdut.drv)
+.save @m.xdut.xcore.xmcg.msky130_fd_pr__nfet_g5v0d10v5[id]
+.control
+set period = 409.836e-12
+set table = compression.txt
+echo "pin_dbm pout_dbm pdc_mw vds_cs_min_v vds_cs_peak_v vds_drv_peak_v vgd_cg_peak_v id_peak_ma" > $table
+
+*------------------------------------------------------------------------------
+* ramp: one small-signal step, then seven 1 dB steps around the expected knee
+*------------------------------------------------------------------------------
+* The knee is placed from the first step's gain and an expected OP1dB of
+* 13.5 dBm, so that the 1 dB point falls inside the 1 dB steps at every corner.
+set pin = -25
+set step = 0
+repeat 8
+  reset
+  let amp = 2*sqrt(2*50*1e-3*10^($pin/10))
+  alter @vsrc[sin] = [ 0 $&amp 2.44e9 ]
+  tran 5p 10n 0 5p
+  let tstop = 10n
+  let tstart = tstop - 12*$period
+  let vc = v(rf_out)*cos(2*pi*2.44e9*time)
+  let vs = v(rf_out)*sin(2*pi*2.44e9*time)
+  let vgd = v(xdut.d) - v(xdut.casg)
+  let idcg = @m.xdut.xcore.xmcg.msky130_fd_pr__nfet_g5v0d10v5[id]
+  meas tran ic integ vc from=$&tstart to=$&tstop
+  meas tran is integ vs from=$&tstart to=$&tstop
+  meas tran ipa avg i(Vpa) from=$&tstart to=$&tstop
+  meas tran idrv avg i(Vdrv) from=$&tstart to=$&tstop
+  meas tran vcs_min min v(xdut.xcore.s) from=$&tstart to=$&tstop
+  meas tran vcs_max max v(xdut.xcore.s) from=$&tstart to=$&tstop
+  meas tran vdrv_max max v(xdut.drv) from=$&tstart to=$&tstop
+  meas tran vgd_max max vgd from=$&tstart to=$&tstop
+  meas tran id_max max idcg from=$&tstart to=$&tstop
+  let amp_out = 2*sqrt(ic^2+is^2)/(tstop-tstart)
+  let pout = 10*log10(amp_out^2/(2*50)/1e-3)
+  let pdc = 1e3*(-ipa*v(vdd_pa)[0] - idrv*v(vdd_drv)[0])
+  let idpk = 1e3*id_max
+  echo "$pin $&pout $&pdc $&vcs_min $&vcs_max $&vdrv_max $&vgd_max $&idpk" >> $table
+  if $step = 0
+    let knee = 13.5 - (pout - $pin) + 1
+    let first = knee - 5
+    set pin = "$&first"
+  else
+    let next = $pin + 1
+    set pin = "$&next"
+  end
+  set step = 1
+end
+.endc
+.end

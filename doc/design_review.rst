@@ -1,0 +1,128 @@
+=====================
+ustpa design review
+=====================
+
+1 Method
+========
+
+The plan was reviewed before any circuit work by reading, with hand calculation from the
+kit's model files, in three hunts: ordinary operation, limits and mode changes, and budgets.
+No circuit was simulated in that review. A second review of the plan was made later, also by
+reading alone. Each finding below gives its failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. Figures in the last column name their run and
+say whether they come from the schematic, an extracted layout or the model.
+
+2 Findings
+==========
+
+The findings of the first review are listed by severity, highest first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - 11 dBm after a 1.2 dB output transformer needs 16.6 mW at the drain; a 90 ohm load
+       with a 1.65 V peak gave 10.6 dBm at the slow corners, and 13 dBm at tt was out of reach.
+     - high
+     - Output transformer secondary tuned by a MIM cap, loss near 1 dB. The first cut used a
+       75 ohm load line; the compression bench then showed a current limit, not a swing limit,
+       at ss_3v0_85, so the load line is now 91 ohm with a 320 um main section.
+     - compression bench, RUN_R1
+   * - R2
+     - The instantaneous current in class AB reaches 36 to 45 mA; a CG sized for the 19 mA
+       fundamental leaves the CS drain in triode at every peak.
+     - high
+     - CS and CG sized for 45 mA (CG 2000 um at L 0.5 um), casg from a thick-oxide CG replica.
+     - compression bench (vds_cs_min_v, id_peak_ma), RUN_R2
+   * - R3
+     - A 1 to 3 um aux replica has 8 to 20 mV Vth sigma; the worst of 30 samples lies beyond the
+       model's bias fit.
+     - high
+     - Aux replica 16 um (over the 8 um floor), main replica 4 um, model bias span +-3 sigma,
+       mismatch bench fails outside the span.
+     - bias_dc bench with 30 fixed seeds (row bias_aux_sigma), RUN_R3
+   * - R4
+     - The CI time counted one two-tone record; level search, model sweeps and mismatch refits
+       give 90 to 140 minutes on 8 cores.
+     - high
+     - A CPU budget a bench (minutes set), two records at most in the level loop, one
+       stepped-amplitude transient a model sweep, DC transfer curves for bias dependence.
+     - CPU time a bench at tt_3v3_27, RUN_R4
+   * - R5
+     - Sections fitted alone lose the shared-node cross terms, the driver and the input
+       transformer, so the model misses the trimmed null by far more than 2 dB.
+     - high
+     - Input block, sections identified in situ under a sum constraint, output block.
+     - model bench, not built yet (pending)
+   * - R6
+     - A substrate-tied thick-oxide nfet follower cannot make casg from a 3.0 V supply at
+       ss_3v0_m20, and nothing supplied its bias current.
+     - medium
+     - Native or own-well follower, reference from a CG replica, ib_cas from a thick-oxide
+       mirror in the bias block, 66 pF or more on casg.
+     - casbuf_dc bench at ss_3v0_m20 and ff_3v6_m20, RUN_R6
+   * - R7
+     - Fed through the input transformer from vdd_drv, the driver's nfet_01v8 drain reaches 2.1
+       to 2.6 V at ff_3v6_m20.
+     - medium
+     - The primary is fed from vdd_drv through a 100 ohm res_high_po, which puts the drain near
+       1.15 V, and the driver swing stays small behind the step-up.
+     - compression bench (vds_drv_peak_v), RUN_R7
+   * - R8
+     - An offset of iref times R moves about one aux LSB over the res corners, and an aux at
+       constant current changes its cubic term with temperature.
+     - medium
+     - Offsets as the ratio of a trim string to a degeneration resistor, driven by a current
+       from the difference of two gate voltages at different densities, so the step tracks
+       temperature.
+     - bias_dc bench at four corners; make trim-corners not built yet (pending)
+   * - R9
+     - The CG floor is highest at fast, hot, low supply, and no run covered the crossings of
+       the ranges.
+     - medium
+     - make crossings outside CI.
+     - not built yet (pending)
+   * - R10
+     - A refitted model follows a circuit slip, so a fault aimed at model agreement can never
+       fail.
+     - medium
+     - The model-moving fault is a circuit slip aimed at imd3_mismatch.
+     - not built yet (pending)
+
+The second review added three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - The mismatch samples run at tt only, where the trim code is best; a 2-sigma aux offset
+       at ss_3v0_85 can move IMD3 by 4 dB.
+     - high
+     - The model is identified once a corner and reused for the 30 seeds, each seed needing
+       only its DC bias run; every sample at every corner must pass.
+     - mismatch bench, not built yet (pending, rule written there)
+   * - C2
+     - The mismatch identification (one RF sweep plus DC curves) is never held against
+       transistors at an offset.
+     - high
+     - The model bench also compares the mismatch identification with transistor two-tone
+       runs at aux offsets of +10 and -10 mV, and the worst error enters imd3_err_db.
+     - model bench, not built yet (pending, rule written there)
+   * - C3
+     - One level figure for two unequal tones lets one tone sit below 1 dBm.
+     - medium
+     - Each source tone is corrected on its own, and pout_tone_dbm is the output tone further
+       from 1.05 dBm.
+     - twotone bench, RUN_C3

@@ -1,0 +1,12 @@
+OP1dB short at ss_3v0_85
+========================
+
+With a 256 um main section and a 75 ohm load line, the compression bench gave an OP1dB
+of 10.6 dBm at ss_3v0_85 (schematic, stand-in cascode bias), below the 11 dBm row. The
+gain fell gently from 21.8 dB while the drain still had 1.35 V of headroom at the 1 dB
+point, so the stage ran out of current at the slow, hot corner, not out of swing.
+
+Fix: the main section was widened to 320 um at the same quiescent current, and the output
+transformer was retuned for a 91 ohm load line (primary 2.9 nH, secondary 1.6 nH, 1.7 pF
+tuning cap), which spends the spare swing. The same bench then gave 11.4 dBm at
+ss_3v0_85 and 12.8 to 13.1 dBm at the other corners.

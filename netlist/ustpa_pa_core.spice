@@ -1,0 +1,21 @@
+*------------------------------------------------------------------------------
+* ustpa_pa_core.spice  MGTR power cell under one common gate
+*------------------------------------------------------------------------------
+.subckt ustpa_pa_core d g_main g_aux casg vss
+
+* main section, class AB
+XMmain  s g_main vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=80
++ ad=46.4 as=47.56 pd=343.2 ps=351.78
+* 64 x 4 um: Iq 10 mA at 39 uA/um, 45 mA peak with the gate near 1.3 V
+
+* aux section, near threshold
+XMaux   s g_aux vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=128 nf=32
++ ad=18.56 as=19.72 pd=137.28 ps=145.86
+* 32 x 4 um: positive gm3 below 0.75 V cancels the main section's at 1 mA or less
+
+* common gate
+XMcg    d casg s vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2000 nf=200
++ ad=290 as=292.9 pd=2058 ps=2078.58
+* 200 x 10 um: 22.5 uA/um at the 45 mA peak keeps the CS drain above Vdsat + 0.1 V
+
+.ends ustpa_pa_core

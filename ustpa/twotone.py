@@ -1,0 +1,132 @@
+#------------------------------------------------------------------------------
+# twotone.py  tone power and IMD3 from a transient
+#------------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from ustpa import MeasureError, raw, run_command
+
+GRID_POINTS = 2048
+BIN_TOLERANCE = 1e-6
+
+
+def _transient(path, node):
+    plots = raw.read(path)
+    transients = [plot for plot in plots if plot.names[0].lower() == "time"]
+    if not transients:
+        raise MeasureError(f"{path}: no transient plot (no 'time' scale)")
+    for plot in transients:
+        try:
+            return plot.scale.real, plot.vector(node).real
+        except raw.RawError as error:
+            missing = error
+    raise missing
+
+
+def _bin(frequency, beat):
+    position = frequency * beat
+    index = round(position)
+    if abs(position - index) > BIN_TOLERANCE * max(1.0, position):
+        raise MeasureError(f"{frequency / 1e9:g} GHz is not a whole number of cycles in "
+                           f"one beat ({beat * 1e9:g} ns)")
+    return index
+
+
+def _dbm(amplitude, load):
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * load) / 1e-3)
+
+
+def measure(path, tones, node="v(rf_out)", load=50.0, target=1.05):
+    """Tone powers and third-order products over the last beat of a transient."""
+    lower, upper = sorted(float(tone) for tone in tones)
+    if lower <= 0.0 or upper == lower or 2.0 * lower <= upper:
+        raise MeasureError(f"tones must be distinct and the lower product above 0 Hz "
+                           f"(got {tones[0]:g} and {tones[1]:g})")
+    if load <= 0.0:
+        raise MeasureError(f"load must be positive (got {load})")
+    beat = 1.0 / (upper - lower)
+
+    # load and check the record
+    time, signal = _transient(path, node)
+    if time.size < 4:
+        raise MeasureError(f"{path}: only {time.size} time points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError(f"{path}: non-finite samples (garbled file)")
+    steps = np.diff(time)
+    if np.any(steps < 0.0):
+        raise MeasureError(f"{path}: time runs backwards (garbled file)")
+
+    # Equal time stamps would stop the spline, so only the last of each is kept.
+    keep = np.append(steps > 0.0, True)
+    time, signal = time[keep], signal[keep]
+
+    # last beat
+    stop = time[-1]
+    start = stop - beat
+    if time[0] > start + 1e-9 * beat:
+        raise MeasureError(f"{path}: covers {(stop - time[0]) * 1e9:.4g} ns, "
+                           f"less than one beat of {beat * 1e9:.4g} ns")
+    bins = {
+        "lo": _bin(lower, beat),
+        "hi": _bin(upper, beat),
+        "imd_lo": _bin(2.0 * lower - upper, beat),
+        "imd_hi": _bin(2.0 * upper - lower, beat),
+    }
+
+    # uniform grid
+    first = max(int(np.searchsorted(time, start, side="right")) - 2, 0)
+    window_samples = time.size - first
+    points = GRID_POINTS
+    while points < 4 * bins["imd_hi"] or points < 2 * window_samples:
+        points *= 2
+    spline = CubicSpline(time[first:], signal[first:])
+    grid = start + beat * np.arange(points) / points
+    spectrum = np.fft.rfft(spline(grid)) / points
+    amplitude = {name: 2.0 * abs(spectrum[index]) for name, index in bins.items()}
+    for name, value in amplitude.items():
+        if value == 0.0:
+            raise MeasureError(f"{path}: no signal at the {name} bin")
+
+    # figures
+    pout_lo = _dbm(amplitude["lo"], load)
+    pout_hi = _dbm(amplitude["hi"], load)
+    pout_tone = pout_lo if abs(pout_lo - target) >= abs(pout_hi - target) else pout_hi
+    imd3_lo = 20.0 * math.log10(amplitude["imd_lo"] / amplitude["lo"])
+    imd3_hi = 20.0 * math.log10(amplitude["imd_hi"] / amplitude["hi"])
+    return {
+        "pout_lo_dbm": pout_lo,
+        "pout_hi_dbm": pout_hi,
+        "pout_tone_dbm": pout_tone,
+        "imd3_lo_dbc": imd3_lo,
+        "imd3_hi_dbc": imd3_hi,
+        "imd3_dbc": max(imd3_lo, imd3_hi),
+    }
+
+
+def _parse(argv):
+    parser = argparse.ArgumentParser(
+        prog="python -m ustpa.twotone",
+        description="Tone power and IMD3 over the last beat of a two-tone transient.")
+    parser.add_argument("file", help="ngspice raw file with the transient")
+    parser.add_argument("--tones", nargs=2, type=float, required=True, metavar=("F1", "F2"),
+                        help="tone frequencies in Hz, either order")
+    parser.add_argument("--node", default="v(rf_out)", help="output vector (default v(rf_out))")
+    parser.add_argument("--load", type=float, default=50.0, help="load in ohm (default 50)")
+    parser.add_argument("--target", type=float, default=1.05,
+                        help="tone power in dBm that pout_tone_dbm is judged against (default 1.05)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = _parse(argv)
+    return run_command("twotone", lambda: measure(
+        arguments.file, arguments.tones, arguments.node, arguments.load, arguments.target))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
