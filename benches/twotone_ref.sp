@@ -9,6 +9,8 @@ ustpa two-tone reference bench
 *==============================================================================
 * Reference amplifier: the same blocks with both gates fed from vb_main
 *==============================================================================
+* This copies ustpa_top element for element except XRr_ba, so any change to
+* the top must be made here too.
 .param code_ref=8
 .param rbit0={code_ref-2*floor(code_ref/2)}
 .param rbit1={floor(code_ref/2)-2*floor(code_ref/4)}
@@ -38,11 +40,16 @@ XRr_bm    r_vbm r_gm 0   sky130_fd_pr__res_high_po W=0.35 L=4.4
 XRr_ba    r_vbm r_ga 0   sky130_fd_pr__res_high_po W=0.35 L=4.4
 XCr_vbm   r_vbm 0        sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
 Xr_core   r_d r_gm r_ga r_casg 0 ustpa_pa_core
-Xr_t2     r_d vdd_pa r_out 0 ustpa_xfmr lp=3n ls=1.7n
-XCr_out   r_out 0        sky130_fd_pr__cap_mim_m3_1    W=32.25 L=32.25
+Xr_t2     r_d vdd_pa r_out 0 ustpa_xfmr lp=2.9n ls=1.6n
+XCr_out   r_out 0        sky130_fd_pr__cap_mim_m3_1    W=29.0 L=29.0
 Cr_d      r_d 0 20f
 Cr_gm     r_gm 0 10f
 Cr_ga     r_ga 0 10f
+Cr_casg   r_casg 0 10f
+Cr_drv    r_drv 0 10f
+Cr_vbm    r_vbm 0 30f
+Cr_vbd    r_vbd 0 30f
+Cr_ib     r_ib 0 30f
 Rr_load   r_out 0 50
 
 *==============================================================================

@@ -33,27 +33,27 @@ The findings of the first review are listed by severity, highest first.
      - Output transformer secondary tuned by a MIM cap, loss near 1 dB. The first cut used a
        75 ohm load line; the compression bench then showed a current limit, not a swing limit,
        at ss_3v0_85, so the load line is now 91 ohm with a 320 um main section.
-     - compression bench, RUN_R1
+     - compression bench, whole sign-off run, schematic: OP1dB 11.4 dBm and PAE 21.9 % at ss_3v0_85, 12.7 dBm and 27.5 % at ss_3v0_m20
    * - R2
      - The instantaneous current in class AB reaches 36 to 45 mA; a CG sized for the 19 mA
        fundamental leaves the CS drain in triode at every peak.
      - high
      - CS and CG sized for 45 mA (CG 2000 um at L 0.5 um), casg from a thick-oxide CG replica.
-     - compression bench (vds_cs_min_v, id_peak_ma), RUN_R2
+     - compression bench, whole sign-off run, schematic: CS drain at least 0.53 V at ss_3v0_m20 and 0.55 V at ff_3v6_m20 with 48 mA peaks; casbuf_dc puts the CS drain 0.34 V above Vdsat + 0.1 V at 45 mA at both corners
    * - R3
      - A 1 to 3 um aux replica has 8 to 20 mV Vth sigma; the worst of 30 samples lies beyond the
        model's bias fit.
      - high
      - Aux replica 16 um (over the 8 um floor), main replica 4 um, model bias span +-3 sigma,
        mismatch bench fails outside the span.
-     - bias_dc bench with 30 fixed seeds (row bias_aux_sigma), RUN_R3
+     - bias_dc bench, 30 fixed seeds at tt_3v3_27, schematic: vb_aux sigma 3.4 mV, worst offset 8.5 mV (0.6513 to 0.6672 V against 0.6598 V), vb_main sigma 6.0 mV; own row bias_aux_sigma
    * - R4
      - The CI time counted one two-tone record; level search, model sweeps and mismatch refits
        give 90 to 140 minutes on 8 cores.
      - high
      - A CPU budget a bench (minutes set), two records at most in the level loop, one
        stepped-amplitude transient a model sweep, DC transfer curves for bias dependence.
-     - CPU time a bench at tt_3v3_27, RUN_R4
+     - signoff sim at tt_3v3_27, schematic, CPU seconds: tone 7, twotone 19, twotone_ref 41, compression 21, sp 3, quiescent 3.5, bias_dc 94 (31 runs), trim 126; the whole sign-off run took 71 s on 8 cores
    * - R5
      - Sections fitted alone lose the shared-node cross terms, the driver and the input
        transformer, so the model misses the trimmed null by far more than 2 dB.
@@ -66,14 +66,14 @@ The findings of the first review are listed by severity, highest first.
      - medium
      - Native or own-well follower, reference from a CG replica, ib_cas from a thick-oxide
        mirror in the bias block, 66 pF or more on casg.
-     - casbuf_dc bench at ss_3v0_m20 and ff_3v6_m20, RUN_R6
+     - casbuf_dc bench, schematic: casg 2.00 V, follower headroom 0.88 V, CS drain 0.81 V at 11 mA and 0.66 V at 45 mA at ss_3v0_m20; casg 1.84 V, headroom 1.59 V, CS drain 0.79 and 0.65 V at ff_3v6_m20
    * - R7
      - Fed through the input transformer from vdd_drv, the driver's nfet_01v8 drain reaches 2.1
        to 2.6 V at ff_3v6_m20.
      - medium
      - The primary is fed from vdd_drv through a 100 ohm res_high_po, which puts the drain near
        1.15 V, and the driver swing stays small behind the step-up.
-     - compression bench (vds_drv_peak_v), RUN_R7
+     - compression bench, whole sign-off run, schematic: driver drain peak 1.33 V at tt_3v3_27 and 1.47 V at ff_3v6_m20
    * - R8
      - An offset of iref times R moves about one aux LSB over the res corners, and an aux at
        constant current changes its cubic term with temperature.
@@ -125,4 +125,4 @@ The second review added three cases.
      - medium
      - Each source tone is corrected on its own, and pout_tone_dbm is the output tone further
        from 1.05 dBm.
-     - twotone bench, RUN_C3
+     - twotone bench, whole sign-off run, schematic: lower and upper tones 1.038 and 1.038 dBm at tt_3v3_27, 1.031 and 1.032 dBm at ss_3v0_85

@@ -6,12 +6,12 @@
 * main section, class AB
 XMmain  s g_main vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=80
 + ad=46.4 as=47.56 pd=343.2 ps=351.78
-* 64 x 4 um: Iq 10 mA at 39 uA/um, 45 mA peak with the gate near 1.3 V
+* 80 x 4 um: Iq about 10 mA at 31 uA/um, and the current for OP1dB at ss_3v0_85
 
 * aux section, near threshold
 XMaux   s g_aux vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=128 nf=32
 + ad=18.56 as=19.72 pd=137.28 ps=145.86
-* 32 x 4 um: positive gm3 below 0.75 V cancels the main section's at 1 mA or less
+* 32 x 4 um: its positive gm3 below 0.75 V cancels the main section's at 1 mA or less
 
 * common gate
 XMcg    d casg s vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2000 nf=200
