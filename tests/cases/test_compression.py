@@ -3,16 +3,13 @@
 #------------------------------------------------------------------------------
 
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from commands import assert_fails, run_module
 from ustpa import compression
 
-ROOT = Path(__file__).resolve().parents[2]
 
 # Rapp model in power: Pout = G*Pin / (1 + (G*Pin/Psat)^p)^(1/p)
 GAIN_DB = 15.0
@@ -46,17 +43,8 @@ def rapp_answer():
 
 
 def run_cli(*arguments):
-    return subprocess.run([sys.executable, "-m", "ustpa.compression", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return run_module("ustpa.compression", *arguments)
 
-
-def assert_fails(result, *words):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    for word in words:
-        assert word in lines[0]
 
 
 # ------------------------------------------------------------------------------

@@ -4,15 +4,13 @@
 
 import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from commands import assert_fails, run_module
 from ustpa import mu
 
-ROOT = Path(__file__).resolve().parents[2]
 
 ATTENUATOR_6DB = 10 ** (-6 / 20)
 
@@ -46,17 +44,8 @@ def write(folder, name, text):
 
 
 def run_cli(*arguments):
-    return subprocess.run([sys.executable, "-m", "ustpa.mu", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return run_module("ustpa.mu", *arguments)
 
-
-def assert_fails(result, *words):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    for word in words:
-        assert word in lines[0]
 
 
 # ------------------------------------------------------------------------------

@@ -5,15 +5,13 @@
 import math
 import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from commands import assert_fails, run_module
 from ustpa import raw, twotone
 
-ROOT = Path(__file__).resolve().parents[2]
 F_LO = 2.40e9
 F_HI = 2.48e9
 LOAD = 50.0
@@ -64,8 +62,7 @@ def amplitude_for(power_dbm):
 
 
 def run_cli(*arguments):
-    return subprocess.run([sys.executable, "-m", "ustpa.twotone", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return run_module("ustpa.twotone", *arguments)
 
 
 def parse_figures(text):
@@ -230,14 +227,6 @@ write twotone.raw v(rf_out)
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
-
-def assert_fails(result, *words):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    for word in words:
-        assert word in lines[0]
 
 
 @pytest.mark.parametrize("binary", [True, False])
