@@ -32,7 +32,8 @@ The findings of the first review are listed by severity, highest first.
      - high
      - Output transformer secondary tuned by a MIM cap, loss near 1 dB. The first cut used a
        75 ohm load line; the compression bench then showed a current limit, not a swing limit,
-       at ss_3v0_85, so the load line is now 91 ohm with a 320 um main section.
+       at ss_3v0_85, so the transformer now gives 91 ohm (78 to 86 ohm at the drain with the
+       CG in place) with a 320 um main section.
      - compression bench, whole sign-off run, schematic: OP1dB 11.4 dBm and PAE 21.9 % at ss_3v0_85, 12.7 dBm and 27.5 % at ss_3v0_m20
    * - R2
      - The instantaneous current in class AB reaches 36 to 45 mA; a CG sized for the 19 mA
@@ -126,3 +127,50 @@ The second review added three cases.
      - Each source tone is corrected on its own, and pout_tone_dbm is the output tone further
        from 1.05 dBm.
      - twotone bench, whole sign-off run, schematic: lower and upper tones 1.038 and 1.038 dBm at tt_3v3_27, 1.031 and 1.032 dBm at ss_3v0_85
+
+3 Review of the first-cut changes
+=================================
+
+The first cut moved the plan in five places: a 91 ohm output transformer and a 320 um main
+section, a resistor-fed driver drain, string-and-tree trim ladders in the bias block, and a
+native follower in the cascode buffer. These changes were reviewed by a reviewer who had no
+part in them, from the requirements, the plan and the netlists, with hand calculation and
+private schematic runs. The headroom, device voltages, PAE at 3.6 V, quiescent power, gain,
+S11 and mu held at the four corners and at ff with 3.0 V and 85 C. Three findings were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - F1
+     - The planned model-moving fault (a reversed aux ladder) cannot fail imd3_mismatch. At
+       tt the whole aux code range spans -37.0 to -40.0 dBc, a reversed code reads about
+       -38.7 dBc, and grounding the aux gate gives -35.4 dBc.
+     - high
+     - Open. The fault is not built yet; its pending row carries the finding.
+     - signoff/pending (fault_model)
+   * - F2
+     - The aux section is too small for the MGTR method to work well. Its largest positive gm3
+       (+0.59 A/V3 at 128 um) is below the main section's -1.05 A/V3, so the shared-bias
+       reference at equal current is only 2.2 dB worse than the trimmed circuit, and the IMD3
+       against code curve is flat near its best.
+     - medium
+     - Not changed in this cut. Re-trimmed trials with a 256 um and a 304 um aux improved
+       IMD3 by 2 to 3 dB at every corner but left the improvement over the reference at 2.7 and
+       2.8 dB, because the reference gains as much from its lower density, and the 256 um aux
+       pushed S11 at ss_3v0_85 to -9.07 dB. The binding IMD3 row holds with 8.7 dB margin.
+     - twotone and twotone_ref benches on the 256 and 304 um trials (schematic, outside the
+       repository), stretch row mgtr_improvement
+   * - F3
+     - The drain load is 78 to 86 ohm over the corners, not 91 ohm, once the CG drain
+       capacitance and output conductance are added, so OP1dB at ss_3v0_85 has only about
+       0.4 dB of margin before extraction. Two netlist comments were stale.
+     - low
+     - Load line stated as measured at the drain, comments corrected; OP1dB at ss_3v0_85 is
+       to be watched after extraction.
+     - compression bench, whole sign-off run, schematic: 11.4 dBm at ss_3v0_85

@@ -47,7 +47,8 @@ XCvba   vb_aux  vss      sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
 Xcore   d g_main g_aux casg vss ustpa_pa_core
 
 Xt2     d vdd_pa rf_out vss ustpa_xfmr lp=2.9n ls=1.6n
-* 2.9 to 1.6 nH with the 1.7 pF below: a 91 ohm load line at 2.44 GHz
+* 2.9 to 1.6 nH with the 1.7 pF below: 91 ohm parallel at 2.44 GHz from
+* the transformer alone, 78 to 86 ohm at the drain with the CG in place
 XCout   rf_out vss       sky130_fd_pr__cap_mim_m3_1    W=29.0 L=29.0
 
 *==============================================================================

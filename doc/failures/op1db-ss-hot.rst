@@ -7,6 +7,8 @@ gain fell gently from 21.8 dB while the drain still had 1.35 V of headroom at th
 point, so the stage ran out of current at the slow, hot corner, not out of swing.
 
 Fix: the main section was widened to 320 um at the same quiescent current, and the output
-transformer was retuned for a 91 ohm load line (primary 2.9 nH, secondary 1.6 nH, 1.7 pF
-tuning cap), which spends the spare swing. The same bench then gave 11.4 dBm at
-ss_3v0_85 and 12.7 to 12.9 dBm at the other corners in the whole sign-off run (schematic, with the cascode buffer in place).
+transformer was retuned from 75 to 91 ohm in parallel form (primary 2.9 nH, secondary
+1.6 nH, 1.7 pF tuning cap), which spends the spare swing. With the common-gate drain in
+place the drain sees 78 to 86 ohm over the corners. The same bench then gave 11.4 dBm at
+ss_3v0_85 and 12.7 to 12.9 dBm at the other corners in the whole sign-off run
+(schematic, with the cascode buffer in place).

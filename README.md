@@ -40,7 +40,7 @@ figure is from the schematic (no layout is drawn yet), with the trim codes of `b
 | mu, 0.1 to 10 GHz | above 1 | 1.019 | 1.014 | 1.014 | 1.025 |
 | quiescent power (mW) | 70 max | 50.8 | | | |
 | transient gain, -20 dBm tone (dB) | 13 min | 24.7 | 25.4 | 23.3 | 26.8 |
-| MGTR improvement over one bias (dB, stretch) | 6 min | 3.4 | | | |
+| MGTR improvement over one bias (dB, stretch) | 6 min | 2.2 | | | |
 | vb_aux sigma over 30 seeds (V, own row) | 0.005 max | 0.0034 | | | |
 
 The mismatch IMD3 row, the model agreement row and the EVM row are not measured yet, because the
