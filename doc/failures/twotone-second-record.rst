@@ -9,3 +9,8 @@ output tones read -29 and -54 dBm instead of 1 dBm).
 Fix: every record now starts with `reset` before the sources are altered, so each one
 starts from a fresh DC operating point. The trim, compression and reference benches
 follow the same pattern.
+
+The first version of that loop was a `while` on a pass counter. When its vectors went
+missing between plots, the counter never advanced and ngspice ran for over ten minutes
+until it was stopped. The loop is now a `repeat` with a fixed count, and values that must
+live across analyses are kept in control-language variables (set).
