@@ -11,7 +11,7 @@ XMmain  s g_main vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=80
 * aux section, near threshold
 XMaux   s g_aux vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=128 nf=32
 + ad=18.56 as=19.72 pd=137.28 ps=145.86
-* 32 x 4 um: its positive gm3 below 0.75 V cancels the main section's at 1 mA or less
+* 32 x 4 um: its positive gm3 below 0.75 V offsets part of the main section's at 1 mA or less
 
 * common gate
 XMcg    d casg s vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2000 nf=200
