@@ -27,7 +27,8 @@ The transformers are lumped models (k 0.75, Q 12 at 2.44 GHz) outside the drawn 
 
 The table below comes from the last whole `signoff run signoff/ustpa.toml` on 2026-12-20. Every
 figure is from the schematic (no layout is drawn yet), with the trim codes of `benches/trim.inc`
-(main 10, aux 11) held at every corner.
+(main 10, aux 11) held at every corner. That run ends SIGNOFF OPEN: every failing item is on
+the pending list.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ss_3v0_85 | ff_3v6_m20 |
 |---|---|---|---|---|---|
