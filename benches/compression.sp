@@ -2,6 +2,8 @@ ustpa compression bench
 *------------------------------------------------------------------------------
 * compression.sp  eight-step 2.44 GHz ramp, OP1dB and PAE
 *------------------------------------------------------------------------------
+.include $ROOT/netlist/ustpa_bias_level.spice
+.include $ROOT/netlist/ustpa_rf_level.spice
 .include $ROOT/netlist/ustpa_top.spice
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/harness.inc
@@ -10,8 +12,8 @@ Vsrc src 0 dc 0 sin(0 0 2.44e9)
 Rsrc src rf_in 50
 Rload rf_out 0 50
 
-.save v(rf_out) i(Vpa) i(Vdrv) v(vdd_pa) v(vdd_drv) v(xdut.d) v(xdut.casg) v(xdut.xcore.s) v(xdut.drv)
-.save @m.xdut.xcore.xmcg.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save v(rf_out) i(Vpa) i(Vdrv) v(vdd_pa) v(vdd_drv) v(xdut.xrf.d) v(xdut.casg) v(xdut.xrf.xcore.s) v(xdut.xrf.drv)
+.save @m.xdut.xrf.xcore.xmcg.msky130_fd_pr__nfet_g5v0d10v5[id]
 .control
 set period = 409.836e-12
 set table = compression.txt
@@ -33,15 +35,15 @@ repeat 8
   let tstart = tstop - 12*$period
   let vc = v(rf_out)*cos(2*pi*2.44e9*time)
   let vs = v(rf_out)*sin(2*pi*2.44e9*time)
-  let vgd = v(xdut.d) - v(xdut.casg)
-  let idcg = @m.xdut.xcore.xmcg.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let vgd = v(xdut.xrf.d) - v(xdut.casg)
+  let idcg = @m.xdut.xrf.xcore.xmcg.msky130_fd_pr__nfet_g5v0d10v5[id]
   meas tran ic integ vc from=$&tstart to=$&tstop
   meas tran is integ vs from=$&tstart to=$&tstop
   meas tran ipa avg i(Vpa) from=$&tstart to=$&tstop
   meas tran idrv avg i(Vdrv) from=$&tstart to=$&tstop
-  meas tran vcs_min min v(xdut.xcore.s) from=$&tstart to=$&tstop
-  meas tran vcs_max max v(xdut.xcore.s) from=$&tstart to=$&tstop
-  meas tran vdrv_max max v(xdut.drv) from=$&tstart to=$&tstop
+  meas tran vcs_min min v(xdut.xrf.xcore.s) from=$&tstart to=$&tstop
+  meas tran vcs_max max v(xdut.xrf.xcore.s) from=$&tstart to=$&tstop
+  meas tran vdrv_max max v(xdut.xrf.drv) from=$&tstart to=$&tstop
   meas tran vgd_max max vgd from=$&tstart to=$&tstop
   meas tran id_max max idcg from=$&tstart to=$&tstop
   let amp_out = 2*sqrt(ic^2+is^2)/(tstop-tstart)

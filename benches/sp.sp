@@ -2,6 +2,8 @@ ustpa S-parameter bench
 *------------------------------------------------------------------------------
 * sp.sp  S21, S11 and stability from 0.1 to 10 GHz
 *------------------------------------------------------------------------------
+.include $ROOT/netlist/ustpa_bias_level.spice
+.include $ROOT/netlist/ustpa_rf_level.spice
 .include $ROOT/netlist/ustpa_top.spice
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/harness.inc

@@ -2,6 +2,8 @@ ustpa tone bench
 *------------------------------------------------------------------------------
 * tone.sp  transient power gain at 2.44 GHz, -20 dBm
 *------------------------------------------------------------------------------
+.include $ROOT/netlist/ustpa_bias_level.spice
+.include $ROOT/netlist/ustpa_rf_level.spice
 .include $ROOT/netlist/ustpa_top.spice
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/harness.inc

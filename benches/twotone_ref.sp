@@ -2,15 +2,15 @@ ustpa two-tone reference bench
 *------------------------------------------------------------------------------
 * twotone_ref.sp  IMD3 with trimmed bias against one shared bias
 *------------------------------------------------------------------------------
+.include $ROOT/netlist/ustpa_bias_level.spice
+.include $ROOT/netlist/ustpa_rf_level.spice
 .include $ROOT/netlist/ustpa_top.spice
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/harness.inc
 
 *==============================================================================
-* Reference amplifier: the same blocks with both gates fed from vb_main
+* Reference amplifier: the same levels with both gates fed from vb_main
 *==============================================================================
-* This copies ustpa_top element for element except XRr_ba, so any change to
-* the top must be made here too.
 .param code_ref=8
 .param rbit0={code_ref-2*floor(code_ref/2)}
 .param rbit1={floor(code_ref/2)-2*floor(code_ref/4)}
@@ -26,31 +26,10 @@ Rr2 rtie2 rcode2 1k
 Rr3 rtie3 rcode3 1k
 Iref_r vdd_drv riref 30u
 
-Xr_bias   riref rcode0 rcode1 rcode2 rcode3 code_a0 code_a1 code_a2 code_a3
-+         r_vbm r_vba r_vbd r_ib vdd_drv vdd_pa 0 ustpa_bias
-Xr_cas    r_casg r_ib vdd_pa 0 ustpa_casbuf
-Xr_drv    r_in r_drv r_vbd vdd_drv 0 ustpa_driver
-XRr_feed  vdd_drv r_feed 0 sky130_fd_pr__res_high_po W=5.73 L=5.76 m=4
-XCr_feed  r_feed 0       sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56 m=2
-XCr_drv   r_drv 0        sky130_fd_pr__cap_mim_m3_1    W=22.2 L=22.2
-Xr_t1     r_drv r_feed r_sec 0 ustpa_xfmr lp=2.5n ls=6n
-XCr_cm    r_sec r_gm     sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
-XCr_ca    r_sec r_ga     sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
-XRr_bm    r_vbm r_gm 0   sky130_fd_pr__res_high_po W=0.35 L=4.4
-XRr_ba    r_vbm r_ga 0   sky130_fd_pr__res_high_po W=0.35 L=4.4
-XCr_vbm   r_vbm 0        sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
-Xr_core   r_d r_gm r_ga r_casg 0 ustpa_pa_core
-Xr_t2     r_d vdd_pa r_out 0 ustpa_xfmr lp=2.9n ls=1.6n
-XCr_out   r_out 0        sky130_fd_pr__cap_mim_m3_1    W=29.0 L=29.0
-Cr_d      r_d 0 20f
-Cr_gm     r_gm 0 10f
-Cr_ga     r_ga 0 10f
-Cr_casg   r_casg 0 10f
-Cr_drv    r_drv 0 10f
-Cr_vbm    r_vbm 0 30f
-Cr_vbd    r_vbd 0 30f
-Cr_ib     r_ib 0 30f
-Rr_load   r_out 0 50
+Xr_biasing riref rcode0 rcode1 rcode2 rcode3 code_a0 code_a1 code_a2 code_a3
++          r_vbm r_vba r_vbd r_casg vdd_pa vdd_drv 0 ustpa_bias_level
+Xr_rf      r_in r_out r_vbm r_vbm r_vbd r_casg vdd_pa vdd_drv 0 ustpa_rf_level
+Rr_load    r_out 0 50
 
 *==============================================================================
 * Sources, one pair for each amplifier
@@ -63,7 +42,7 @@ Vrlo rsrc_lo 0    dc 0 ac 0 sin(0 0 2.40e9)
 Vrhi rsrc rsrc_lo dc 0 ac 0 sin(0 0 2.48e9)
 Rrsrc rsrc r_in 50
 
-.save v(rf_out) v(r_out) i(l.xdut.xt2.lp) i(l.xr_t2.lp)
+.save v(rf_out) v(r_out) i(l.xdut.xrf.xt2.lp) i(l.xr_rf.xt2.lp)
 .control
 set target = 1.05
 set beat = 12.5e-9
@@ -73,7 +52,7 @@ set beat = 12.5e-9
 *------------------------------------------------------------------------------
 let best_err = 1e3
 op
-let itrim = 1e3*abs(i(l.xdut.xt2.lp))
+let itrim = 1e3*abs(i(l.xdut.xrf.xt2.lp))
 set itrim = "$&itrim"
 set code = 0
 set best = 0
@@ -81,7 +60,7 @@ repeat 16
   alterparam code_ref = $code
   reset
   op
-  let iref_stage = 1e3*abs(i(l.xr_t2.lp))
+  let iref_stage = 1e3*abs(i(l.xr_rf.xt2.lp))
   let err = abs(iref_stage - $itrim)
   if err < best_err
     let best_err = err

@@ -1,0 +1,53 @@
+*------------------------------------------------------------------------------
+* ustpa_rf_level.spice  driver, transformers, gate feeds and power stage
+*------------------------------------------------------------------------------
+.subckt ustpa_rf_level rf_in rf_out vb_main vb_aux vb_drv casg vdd_pa vdd_drv vss
+
+*==============================================================================
+* Driver and input transformer
+*==============================================================================
+Xdriver rf_in drv vb_drv vdd_drv vss ustpa_driver
+
+* The feed resistor drops 0.65 V, so the driver drain sits near 1.15 V and
+* peaks below 1.98 V. Four 400 ohm strips keep the current near 0.3 mA/um.
+XRfeed  vdd_drv feed vss sky130_fd_pr__res_high_po W=5.73 L=5.76 m=4
+XCfeed  feed vss     sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56 m=2
+* 20 pF: AC ground for the primary
+XCdrv   drv vss      sky130_fd_pr__cap_mim_m3_1    W=22.2 L=22.2
+* 1 pF: tunes the primary so that the input match stays real
+
+Xt1     drv feed sec vss ustpa_xfmr lp=2.5n ls=6n
+* 2.5 to 6 nH: steps the driver swing up into the 0.6 pF gate load
+
+*==============================================================================
+* Gate coupling and bias feed
+*==============================================================================
+XCcm    sec g_main   sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
+XCca    sec g_aux    sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
+* 4 pF: 16 ohm at 2.44 GHz, small against the gate reactance
+XRbm    vb_main g_main vss sky130_fd_pr__res_high_po W=0.35 L=4.4
+XRba    vb_aux  g_aux  vss sky130_fd_pr__res_high_po W=0.35 L=4.4
+* 5 kohm: high against the gate tank, low against gate leakage
+XCvbm   vb_main vss      sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
+XCvba   vb_aux  vss      sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
+* 4 pF: holds each gate bias through the 80 MHz beat
+
+*==============================================================================
+* Power stage and output transformer
+*==============================================================================
+Xcore   d g_main g_aux casg vss ustpa_pa_core
+
+Xt2     d vdd_pa rf_out vss ustpa_xfmr lp=2.9n ls=1.6n
+* 2.9 to 1.6 nH with the 1.7 pF below: 91 ohm parallel at 2.44 GHz from
+* the transformer alone, 78 to 86 ohm at the drain with the CG in place
+XCout   rf_out vss       sky130_fd_pr__cap_mim_m3_1    W=29.0 L=29.0
+
+*==============================================================================
+* Wire loads, estimates at 0.1 fF per um of route
+*==============================================================================
+Cw_d    d       vss 20f
+Cw_gm   g_main  vss 10f
+Cw_ga   g_aux   vss 10f
+Cw_drv  drv     vss 10f
+
+.ends ustpa_rf_level
