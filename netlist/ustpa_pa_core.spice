@@ -6,12 +6,12 @@
 * main section, class AB
 XMmain  s g_main vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=80
 + ad=46.4 as=47.56 pd=343.2 ps=351.78
-* 80 x 4 um: Iq about 10 mA at 31 uA/um, and the current for OP1dB at ss_3v0_85
+* 80 x 4 um: Iq about 7 mA at 21 uA/um, its gm3 null, and the peak current for OP1dB
 
 * aux section, near threshold
 XMaux   s g_aux vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=128 nf=32
 + ad=18.56 as=19.72 pd=137.28 ps=145.86
-* 32 x 4 um: its positive gm3 below 0.75 V offsets part of the main section's at 1 mA or less
+* 32 x 4 um: near threshold its positive gm3 offsets the rest of the stage cubic at 1 mA or less
 
 * common gate
 XMcg    d casg s vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2000 nf=200
