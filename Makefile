@@ -12,8 +12,8 @@ PYTHON311 ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11) 
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 
-.PHONY: all venv test bench trim signoff check bias-mismatch review-runs \
-        layout extract model evm datasheet crossings trim-corners clean
+.PHONY: all venv test bench trim signoff check bias-mismatch stress layout extract \
+        pictures crossings trim-corners model evm datasheet clean
 
 all: check
 
@@ -37,7 +37,7 @@ test: venv
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -56,7 +56,53 @@ trim: venv
 bias-mismatch: venv
 	signoff sim $(CONFIG) bias_dc --corner tt_3v3_27 --samples 30
 
-layout extract model evm datasheet crossings trim-corners:
+# Device probes need the schematic core.
+stress: venv
+	signoff sim $(CONFIG) stress --schematic --corner $(CORNERS) --out build/stress
+
+#------------------------------------------------------------------------------
+# Range crossings outside the signed corners
+#------------------------------------------------------------------------------
+CORNERS   := tt_3v3_27,ss_3v0_m20,ss_3v0_85,ff_3v6_m20
+CROSSINGS := ff_3v0_85,ss_3v0_m20_rlo,ss_3v0_85_rlo,ss_3v6_85_rlo_d162,ss_3v6_85_rlo_d198,ff_3v6_m20_rhi
+
+# The buffer's headroom figures probe devices, so that bench runs on the schematic.
+crossings: venv layout
+	signoff sim benches/crossings.toml tone twotone compression sp quiescent \
+	    --corner $(CROSSINGS) --out build/crossings
+	signoff sim benches/crossings.toml bias_dc casbuf_dc --schematic \
+	    --corner $(CROSSINGS) --out build/crossings-blocks
+
+trim-corners: venv layout
+	signoff sim benches/crossings.toml trim_drift \
+	    --corner $(CORNERS),$(CROSSINGS) --out build/trim-corners
+
+#------------------------------------------------------------------------------
+# Layout and extraction
+#------------------------------------------------------------------------------
+LAYOUTS := ustpa_pa_core ustpa_casbuf
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic exits 0 after a script error, so the GDS itself is the proof of a run.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "$<: no GDS written, see build/layout/$*.log" >&2; exit 1; }
+
+extract: layout
+	@for cell in $(LAYOUTS); do \
+	    signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+
+pictures: layout
+	@for cell in $(LAYOUTS); do \
+	    $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
+
+model evm datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

@@ -16,8 +16,9 @@ XCfeed  feed vss     sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56 m=2
 XCdrv   drv vss      sky130_fd_pr__cap_mim_m3_1    W=22.2 L=22.2
 * 1 pF: tunes the primary so that the input match stays real
 
-Xt1     drv feed sec vss ustpa_xfmr lp=2.5n ls=6n
-* 2.5 to 6 nH: steps the driver swing up into the 0.6 pF gate load
+Xt1     drv feed sec vss ustpa_xfmr lp=2.5n ls=5.2n
+* 2.5 to 5.2 nH: steps the driver swing up into the gate load. The drawn gate
+* buses and CS drain node lowered the match from 2.40 to 2.25 GHz with 6 nH.
 
 *==============================================================================
 * Gate coupling and bias feed
@@ -37,17 +38,16 @@ XCvba   vb_aux  vss      sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
 *==============================================================================
 Xcore   d g_main g_aux casg vss ustpa_pa_core
 
-Xt2     d vdd_pa rf_out vss ustpa_xfmr lp=2.9n ls=1.6n
-* 2.9 to 1.6 nH with the 1.7 pF below: 91 ohm parallel at 2.44 GHz from
-* the transformer alone, 78 to 86 ohm at the drain with the CG in place
+Xt2     d vdd_pa rf_out vss ustpa_xfmr lp=2.7n ls=1.6n
+* 2.7 to 1.6 nH with the 1.7 pF below: 81 to 92 ohm at the drain over the
+* corners with the drawn core in place, nearly real at tt_3v3_27
 XCout   rf_out vss       sky130_fd_pr__cap_mim_m3_1    W=29.0 L=29.0
 
 *==============================================================================
 * Wire loads, estimates at 0.1 fF per um of route
 *==============================================================================
-Cw_d    d       vss 20f
-Cw_gm   g_main  vss 10f
-Cw_ga   g_aux   vss 10f
+* The drain and gate buses are drawn in the power stage, so only the driver
+* output keeps an estimate.
 Cw_drv  drv     vss 10f
 
 .ends ustpa_rf_level
