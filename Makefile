@@ -68,10 +68,12 @@ CROSSINGS := ff_3v0_85,ss_3v0_m20_rlo,ss_3v0_85_rlo,ss_3v6_85_rlo_d162,ss_3v6_85
 
 # The buffer's headroom figures probe devices, so that bench runs on the schematic.
 crossings: venv layout
+	@status=0; \
 	signoff sim benches/crossings.toml tone twotone compression sp quiescent \
-	    --corner $(CROSSINGS) --out build/crossings
+	    --corner $(CROSSINGS) --out build/crossings || status=1; \
 	signoff sim benches/crossings.toml bias_dc casbuf_dc --schematic \
-	    --corner $(CROSSINGS) --out build/crossings-blocks
+	    --corner $(CROSSINGS) --out build/crossings-blocks || status=1; \
+	exit $$status
 
 trim-corners: venv layout
 	signoff sim benches/crossings.toml trim_drift \

@@ -15,7 +15,7 @@ xdut    casg   ib     vddb   0      ustpa_casbuf
 * common-gate device at its quiescent current
 *------------------------------------------------------------------------------
 xcg     vddpa  casg   cs     0      sky130_fd_pr__nfet_g5v0d10v5 l=0.5  w=2000 nf=200 ad=290   as=292.9 pd=2058   ps=2078.58
-isink   cs     0      11m
+isink   cs     0      7.2m
 iprobe  0      casg   dc 0   ac 1
 
 .control

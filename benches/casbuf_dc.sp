@@ -44,8 +44,8 @@ echo "i_casbuf_ua = $&i_casbuf"
 dc vgcs 0.4 1.6 0.002
 let icore = -i(vpa)
 let vdsat_main = @m.xcore.xmmain.msky130_fd_pr__nfet_01v8[vdsat]
-meas dc vg_q when icore=11m
-meas dc vcs_q find v(xcore.s) when icore=11m
+meas dc vg_q when icore=7.2m
+meas dc vcs_q find v(xcore.s) when icore=7.2m
 meas dc vcs_pk find v(xcore.s) when icore=45m
 meas dc vdsat_pk find vdsat_main when icore=45m
 let cs_margin = vcs_pk - vdsat_pk - 0.1

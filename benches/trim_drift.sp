@@ -36,11 +36,24 @@ set amp_hi = "$&amp_hi"
 *------------------------------------------------------------------------------
 * aux code sweep, one record a code
 *------------------------------------------------------------------------------
-set code = 0
-set best_aux = 0
+* Four steps either side of the trimmed code, the span that the ladder is
+* meant to cover, clipped to the code range.
+let first = $trimmed - 4
+let last = $trimmed + 4
+if first < 0
+  let first = 0
+end
+if last > 15
+  let last = 15
+end
+let count = last - first + 1
+set code = "$&first"
+set first = "$&first"
+set count = "$&count"
+set best_aux = $first
 set best_imd3 = 0
 set trimmed_imd3 = 0
-repeat 16
+repeat $count
   alterparam code_aux = $code
   reset
   alter @vlo[sin] = [ 0 $amp_lo 2.40e9 ]
@@ -67,7 +80,7 @@ repeat 16
   meas tran b4 integ s_h3 from=$&tstart to=$&tstop
   let imd3 = max(10*log10((a3^2+b3^2)/(a1^2+b1^2)), 10*log10((a4^2+b4^2)/(a2^2+b2^2)))
   echo "aux code $code: imd3 $&imd3 dBc"
-  if $code = 0
+  if $code = $first
     set best_imd3 = "$&imd3"
   end
   if imd3 < $best_imd3

@@ -25,11 +25,12 @@ if {$main_fingers % 2 || $aux_fingers % 2 || $cg_fingers % 2} {
 }
 
 # Straps that carry the whole stage current (s, d and vss) are 4 um of met3 or
-# met4. The stage draws about 20 mA average at OP1dB at ff_3v6_m20, and the
+# met4. The stage draws about 23 mA average at OP1dB at ff_3v6_m20, and the
 # straps are sized for 25 mA. The SKY130 technology LEF (met3 and met4,
 # DCCURRENTDENSITY AVERAGE) allows 6.8 mA/um at Tj 90 C, so 25 mA needs 3.7 um.
-# Its RMS figure of 14.9 mA/um covers even the 48 mA peaks. Finger lines carry
-# under 0.6 mA on 0.4 um of met3, with two or more cuts at every via level.
+# Its RMS figure of 14.9 mA/um covers the 50 to 62 mA peaks at OP1dB. Finger
+# lines carry under 0.6 mA on 0.4 um of met3, with two or more cuts at every
+# via level.
 set strap 4.0
 
 # finger pitch of the kit generator at these lengths

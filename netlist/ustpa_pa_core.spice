@@ -16,6 +16,7 @@ XMaux   s g_aux vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=128 nf=32
 * common gate
 XMcg    d casg s vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2000 nf=200
 + ad=290 as=292.9 pd=2058 ps=2078.58
-* 200 x 10 um: 22.5 uA/um at the 45 mA peak keeps the CS drain above Vdsat + 0.1 V
+* 200 x 10 um: sized for a 45 mA peak at 22.5 uA/um, which holds the CS drain
+* 0.10 to 0.20 V above Vdsat at the 50 to 62 mA peaks of OP1dB (extracted)
 
 .ends ustpa_pa_core

@@ -8,3 +8,7 @@ and the measurement stopped with "gain never falls by 1 dB", as it must.
 Fix: the steps are now placed around an expected OP1dB of 13.5 dBm, from the gain of the
 first small-signal step, which brackets the 1 dB point from 11.4 to 12.9 dBm over the four
 corners.
+
+When the main section moved to its gm3 null, OP1dB rose above 15 dBm at tt_3v3_27 and
+ff_3v6_m20, and the ramp again stopped short (0.69 dB of compression at its last step at
+tt_3v3_27). The steps are now placed around an expected OP1dB of 15.5 dBm.
