@@ -34,13 +34,13 @@ The findings of the first review are listed by severity, highest first.
        75 ohm load line; the compression bench then showed a current limit, not a swing limit,
        at ss_3v0_85, so the transformer now gives 91 ohm (78 to 86 ohm at the drain with the
        CG in place) with a 320 um main section.
-     - compression bench, whole sign-off run, schematic: OP1dB 11.4 dBm and PAE 21.9 % at ss_3v0_85, 12.7 dBm and 27.5 % at ss_3v0_m20
+     - compression bench, whole make signoff run, extracted core: OP1dB 13.5 dBm and PAE 32.3 % at ss_3v0_85, 14.1 dBm and 36.0 % at ss_3v0_m20 (main section at its gm3 null, section 4)
    * - R2
      - The instantaneous current in class AB reaches 36 to 45 mA; a CG sized for the 19 mA
        fundamental leaves the CS drain in triode at every peak.
      - high
      - CS and CG sized for 45 mA (CG 2000 um at L 0.5 um), casg from a thick-oxide CG replica.
-     - compression bench, whole sign-off run, schematic: CS drain at least 0.53 V at ss_3v0_m20 and 0.55 V at ff_3v6_m20 with 48 mA peaks; casbuf_dc puts the CS drain 0.34 V above Vdsat + 0.1 V at 45 mA at both corners
+     - compression bench, whole make signoff run, extracted core: CS drain at least 0.36 V at the 1 dB point; the peaks there reach 50 to 62 mA, with the CS drain 0.10 to 0.20 V above Vdsat (G1 in section 4); casbuf_dc (schematic) puts the CS drain 0.26 to 0.40 V above Vdsat at a 45 mA DC point at the crossings
    * - R3
      - A 1 to 3 um aux replica has 8 to 20 mV Vth sigma; the worst of 30 samples lies beyond the
        model's bias fit.
@@ -54,7 +54,7 @@ The findings of the first review are listed by severity, highest first.
      - high
      - A CPU budget a bench (minutes set), two records at most in the level loop, one
        stepped-amplitude transient a model sweep, DC transfer curves for bias dependence.
-     - signoff sim at tt_3v3_27, schematic, CPU seconds: tone 7, twotone 19, twotone_ref 41, compression 21, sp 3, quiescent 3.5, bias_dc 94 (31 runs), trim 126; the whole sign-off run took 71 s on 8 cores
+     - signoff sim at tt_3v3_27, extracted core, CPU seconds: tone 77, twotone 187, twotone_ref 447, compression 221, sp 19, quiescent 40; make trim 1030 s; the whole make signoff run took 11.9 minutes on 8 cores (schematic first cut: 71 s)
    * - R5
      - Sections fitted alone lose the shared-node cross terms, the driver and the input
        transformer, so the model misses the trimmed null by far more than 2 dB.
@@ -74,7 +74,7 @@ The findings of the first review are listed by severity, highest first.
      - medium
      - The primary is fed from vdd_drv through a 100 ohm res_high_po, which puts the drain near
        1.15 V, and the driver swing stays small behind the step-up.
-     - compression bench, whole sign-off run, schematic: driver drain peak 1.33 V at tt_3v3_27 and 1.47 V at ff_3v6_m20
+     - compression bench, whole make signoff run, extracted core: driver drain peak 1.42 V at tt_3v3_27 and 1.57 V at ff_3v6_m20; make crossings: 1.68 V at ss_3v6_85_rlo_d198
    * - R8
      - An offset of iref times R moves about one aux LSB over the res corners, and an aux at
        constant current changes its cubic term with temperature.
@@ -82,13 +82,13 @@ The findings of the first review are listed by severity, highest first.
      - Offsets as the ratio of a trim string to a degeneration resistor, driven by a current
        from the difference of two gate voltages at different densities, so the step tracks
        temperature.
-     - bias_dc bench at four corners; make trim-corners not built yet (pending)
+     - bias_dc bench at four corners; make trim-corners, extracted core: best aux code within one step of the held code at eight of ten corners and crossings, two steps at ff_3v6_m20 and ff_3v6_m20_rhi, where the held code costs 0.29 and 0.28 dB (G2 in section 4, crossings record)
    * - R9
      - The CG floor is highest at fast, hot, low supply, and no run covered the crossings of
        the ranges.
      - medium
      - make crossings outside CI.
-     - not built yet (pending)
+     - make crossings, extracted core: every binding row holds at the six crossings, worst IMD3 -38.2 dBc (ff_3v6_m20_rhi), OP1dB 13.5 dBm and PAE 34.0 % (ss_3v0_85_rlo), S11 -16.5 dB (ff_3v0_85); crossings record
    * - R10
      - A refitted model follows a circuit slip, so a fault aimed at model agreement can never
        fail.
@@ -174,3 +174,121 @@ S11 and mu held at the four corners and at ff with 3.0 V and 85 C. Three finding
      - Load line stated as measured at the drain, comments corrected; OP1dB at ss_3v0_85 is
        to be watched after extraction.
      - compression bench, whole sign-off run, schematic: 11.4 dBm at ss_3v0_85
+
+4 Sections, margins and the drawn core
+======================================
+
+This work settled the MGTR sections, built margin on the schematic, drew the power stage and
+the cascode buffer, and moved every bench onto their extracted netlists. The items below give
+each step with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - action
+     - test or run
+   * - A1
+     - F2: the MGTR improvement over one shared bias at equal current was 2.2 dB against the
+       6 dB stretch row. Attempt 1 (first cut) widened the aux section to 256 and 304 um:
+       2.7 and 2.8 dB, and S11 -9.07 dB at ss_3v0_85. Attempt 2 mapped IMD3 at tt_3v3_27 over
+       the main gate (0.82 to 0.92 V) and the aux gate (0.55 to 0.875 V), with one-bias
+       references from 0.76 to 0.89 V. The best low-current point (main 0.82 V, aux 0.675 to
+       0.70 V, 7.3 mA) gave -43.2 dBc against -40.4 dBc for one bias at the same current,
+       2.8 dB. Attempt 3 took the high-current point of the same map (main 0.92 V, aux
+       0.725 V, 16.5 mA): -44.2 dBc against -40.0 dBc for one bias at 15.2 mA, the nearest
+       reference run, about 4 dB, with 66 mW of quiescent power and less PAE.
+     - stretch
+     - Attempt 2 is kept: the main section sits at 21 uA/um, its own gm3 null, and the aux
+       section trims the rest of the stage. The one-bias reference at equal current sits near
+       its own gm3 null (its best is -41.0 dBc at 6.8 mA), so no bias point reached 6 dB.
+       The row stays pending with these records.
+     - bias map and reference map, signoff sim on the schematic at tt_3v3_27 (scratch decks,
+       not kept); twotone_ref in the whole make signoff run, extracted core: -41.8 against
+       -39.6 dBc, 2.15 dB
+   * - A2
+     - Margin before drawing: OP1dB 11.02 dBm at ss_3v0_85_rlo and PAE 19.2 % at
+       ss_3v6_85_rlo_d162 on the schematic, against the 11.8 dBm and 20 % set for drawing. The
+       compression bench's drive and stage gains put 0.84 to 0.88 dB of the 1 dB in the power
+       stage.
+     - high
+     - Main section moved from 31 to 21 uA/um (attempt 2 above), which makes the stage expand
+       slightly before it compresses and cuts its quiescent current. Compression ramp placed
+       around 15.5 dBm.
+     - compression, sp, twotone and quiescent on the schematic at the four corners and six
+       crossings: OP1dB 13.2 to 16.3 dBm, PAE 30.3 to 39.0 %, S11 -12.8 dB or better,
+       quiescent 36.2 mW at tt_3v3_27 (failure note on the margin)
+   * - A3
+     - The drawn core must hold the sections' matching and carry the stage current.
+     - medium
+     - Power stage: one common-centroid row of 80 main and 32 aux fingers, the aux fingers
+       spread 5:2 among the main ones and mirrored about the centre, two dummies on vss at
+       each end; the common gate in two rows of 100 fingers above and below, each joined to
+       the row by its own strap of the CS drain node; separate gate buses for g_main and g_aux.
+       s, d and vss straps 4 um of met3 or met4 for 25 mA average under the kit's technology
+       LEF rule (6.8 mA/um), against about 23 mA at OP1dB at ff_3v6_m20. Buffer: native
+       follower and native reference diode interdigitated ABBAABBA between dummies, four
+       100 x 110 um MIM plates on casg.
+     - signoff run of signoff/ustpa_pa_core.toml and signoff/ustpa_casbuf.toml: zero DRC
+       errors, LVS match, core_gm 43.0 mS at ss_3v0_m20 (37 min), casg_zout 23.7 ohm at
+       ff_3v6_m20 (30 max); the layout fault (aux gate stubs on the main bus) caught by lvs
+   * - A4
+     - The drawn core moved the input match from 2.40 to 2.25 GHz at tt_3v3_27 and made the
+       drain load inductive; S11 read -10.4 dB at ss_3v0_85.
+     - medium
+     - T1 secondary 6 to 5.2 nH, T2 primary 2.9 to 2.7 nH, tuning capacitor unchanged.
+     - sp in the whole make signoff run, extracted core: S11 -12.8 dB at ss_3v0_85, drain
+       load 81 to 92 ohm over the four corners (failure note on the detuning)
+
+The changes to the architecture (the top split into a bias level and an RF level, the main
+section moved to its gm3 null, the transformers retuned for the drawn core) were reviewed by
+a reviewer who had no part in them, from the requirements, the plan and the netlists, with
+runs of the extracted core at the four corners and the six crossings. The section widths did
+not change, so the core was drawn before that review. Four findings were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - G1
+     - At the new OP1dB the stage current peaks at 50 to 62 mA, past the 45 mA that sized the
+       common gate and the casg replica. On the extracted core the CS drain stays only 0.097 V
+       above Vdsat at the 1 dB point at ff_3v0_85 (0.13 to 0.20 V elsewhere), and 0.055 V one
+       dB further. No CI bench shows it, because extracted devices cannot be probed.
+     - medium
+     - Not changed, with the margin stated. The 1 dB point now lies 2.5 to 4.9 dB above the
+       OP1dB row, and the triode entry at the current peak is part of what that point
+       measures. A 2.6 um replica (31 uA/um, a 62 mA peak) raised casg by 65 to 87 mV and the
+       CS margin by 35 to 40 mV on the schematic, but took 0.1 V of the buffer's pmos stack
+       headroom at ss_3v0_85. make stress prints the peaks and the margin on the schematic,
+       which reads about 0.1 V lower than the extracted core.
+     - the review's probe of one extracted finger at tt_3v3_27, ss_3v0_85, ff_3v6_m20 and ff_3v0_85; make
+       stress and casbuf_dc on the schematic with both replica widths
+   * - G2
+     - The best aux code lies two steps from the held code at ff_3v6_m20 and ff_3v6_m20_rhi,
+       against the plan's one-step rule.
+     - low
+     - Not changed. IMD3 against aux code is flat near its best, so the held code costs 0.29
+       and 0.28 dB there, against more than 8 dB of margin to the row. The record gives the
+       cost at every corner, which is the figure that matters.
+     - make trim-corners, extracted core (crossings record)
+   * - G3
+     - The README, this table, the pending list and a layout comment still gave the first
+       cut's figures (48 mA peaks, 2.7 dB on the schematic for the stretch row).
+     - low
+     - Records renewed with the extracted figures of the whole make signoff run.
+     - this table, README, signoff/pending
+   * - G4
+     - casbuf_dc and casbuf_block placed the stage at the old 11 mA, the trim comment still
+       named 11 mA, and make trim used 18.8 of its 20 minutes on the extracted core.
+     - low
+     - Quiescent points moved to 7.2 mA, comment corrected, trim budget raised to 30 minutes.
+     - casbuf_dc and casbuf_block at the crossings and the four corners

@@ -10,43 +10,66 @@ a replica-mirror bias with a 4-bit trim string per section sets the two gate bia
 code pins.
 
 ```
- rf_in 50 ohm                                                          vdd_pa
-   |                                                                     |
- [ustpa_driver]--[T1]--+--4 pF--> g_main --+                          [T2]--> rf_out 50 ohm
-  res-feedback CS  2.5:6 nH |               |  [ustpa_pa_core]    2.9:1.6 nH, 1.7 pF tuning
-  nfet_01v8 96 um        +--4 pF--> g_aux ---+  main 320 um + aux 128 um (nfet_01v8, L 0.15)
-  feed 100 ohm                ^        ^        under one CG (nfet_g5v0d10v5, 2000 um, L 0.5)
-                          5 kohm   5 kohm                ^ casg
- iref -->[ustpa_bias] vb_main, vb_aux, vb_drv, ib_cas --> [ustpa_casbuf] native follower, 88 pF
-          code_m[3:0], code_a[3:0]
+ iref, code_m[3:0], code_a[3:0]
+   |
+ [ustpa_bias_level]                        vb_main, vb_aux, vb_drv, casg
+   ustpa_bias     replica mirrors, trim strings  ----------------------------+
+   ustpa_casbuf   native follower, 88 pF (drawn)                             |
+                                                                             v
+ [ustpa_rf_level]                                     +-- 4 pF --> g_main --+
+ rf_in --> [ustpa_driver] --> [T1 2.5:5.2 nH] --------+                     |
+ 50 ohm     res-feedback CS                           +-- 4 pF --> g_aux ---+
+            nfet_01v8 96 um                           (5 kohm feeds from vb_main, vb_aux)
+                                                                            |
+   rf_out <-- [T2 2.7:1.6 nH, 1.7 pF] <-- d -- [ustpa_pa_core] main 320 um + aux 128 um
+   50 ohm       primary on vdd_pa                  under one CG (2000 um, L 0.5), drawn
 ```
 
-The transformers are lumped models (k 0.75, Q 12 at 2.44 GHz) outside the drawn core.
+The transformers are lumped models (k 0.75, Q 12 at 2.44 GHz) outside the drawn core. The bias
+level holds the bias block and the cascode buffer; the RF level holds the driver, both
+transformers, the gate feeds and the power stage. The reference two-tone bench instantiates
+the same RF level with both gate feeds on one bias.
 
 ## 1 Results
 
-The table below comes from the last whole `signoff run signoff/ustpa.toml` on 2026-12-20. Every
-figure is from the schematic (no layout is drawn yet), with the trim codes of `benches/trim.inc`
-(main 10, aux 11) held at every corner. That run ends SIGNOFF OPEN: every failing item is on
-the pending list.
+The table below comes from the whole `make signoff` run on 2026-12-20, with the trim codes of
+`benches/trim.inc` (main 8, aux 10) held at every corner. The power stage and the cascode
+buffer are simulated from their extracted netlists (Magic, capacitance only), and the driver,
+bias block and transformers from their schematics. signoff labels these figures "schematic"
+because part of the circuit is still schematic. The run of `signoff/ustpa.toml` ends SIGNOFF
+OPEN, because the two model rows are not built yet and stand on the pending list. Every other
+binding row is met on the extracted core at the four corners.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ss_3v0_85 | ff_3v6_m20 |
 |---|---|---|---|---|---|
-| IMD3 at 1 dBm per tone (dBc) | -30 max | -40.4 | -40.3 | -38.7 | -39.7 |
-| output power per tone (dBm) | 1.0 to 1.1 | 1.04 | 1.04 | 1.03 | 1.04 |
-| S21 at 2.44 GHz (dB) | 13 min | 24.9 | 25.7 | 23.5 | 27.1 |
-| OP1dB (dBm) | 11 min | 12.8 | 12.7 | 11.4 | 12.9 |
-| PAE at OP1dB (%) | 18 min | 25.4 | 27.5 | 21.9 | 22.8 |
-| S11, 2.40 to 2.4835 GHz (dB) | -9 max | -20.0 | -14.4 | -12.3 | -14.8 |
-| mu, 0.1 to 10 GHz | above 1 | 1.019 | 1.014 | 1.014 | 1.025 |
-| quiescent power (mW) | 70 max | 50.8 | | | |
-| transient gain, -20 dBm tone (dB) | 13 min | 24.7 | 25.4 | 23.3 | 26.8 |
-| MGTR improvement over one bias (dB, stretch) | 6 min | 2.2 | | | |
-| vb_aux sigma over 30 seeds (V, own row) | 0.005 max | 0.0034 | | | |
+| IMD3 at 1 dBm per tone (dBc) | -30 max | -41.7 | -40.2 | -39.6 | -40.5 |
+| output power per tone (dBm) | 1.0 to 1.1 | 1.04 | 1.04 | 1.04 | 1.04 |
+| S21 at 2.44 GHz (dB) | 13 min | 22.5 | 23.1 | 20.7 | 25.1 |
+| OP1dB (dBm) | 11 min | 15.1 | 14.1 | 13.5 | 15.9 |
+| PAE at OP1dB (%) | 18 min | 38.1 | 36.0 | 32.3 | 39.2 |
+| S11, 2.40 to 2.4835 GHz (dB) | -9 max | -21.2 | -15.0 | -12.8 | -14.1 |
+| mu, 0.1 to 10 GHz | above 1 | 1.012 | 1.009 | 1.009 | 1.016 |
+| quiescent power (mW) | 70 max | 36.4 | | | |
+| transient gain, -20 dBm tone (dB) | 13 min | 22.5 | 22.9 | 20.7 | 24.9 |
+| MGTR improvement over one bias (dB, stretch) | 6 min | 2.15 | | | |
+| vb_aux sigma over 30 seeds (V, own row, schematic) | 0.005 max | 0.0034 | | | |
 
-The mismatch IMD3 row, the model agreement row and the EVM row are not measured yet, because the
-model is not built. Every binding row must finally hold on the extracted core, and the layouts are
-not drawn yet. These items and every other open item stand in `signoff/pending`.
+The mismatch IMD3 row, the model agreement row and the EVM row are not measured yet, because
+the model is not built. The MGTR stretch row stays short after three recorded attempts (see the
+design review). These and every other open item stand in `signoff/pending`.
+
+The drawn blocks pass their own configurations (SIGNOFF PASS in the same run): zero DRC errors
+and an LVS match for each, and one row on each block's extracted netlist.
+
+| block | area (um2) | extracted wiring (fF) | own row | limit | worst (corner) |
+|---|---|---|---|---|---|
+| `ustpa_pa_core` | 5064 | 745 | stage transconductance, gates held at the tt levels (mS) | 37 min | 43.0 (ss_3v0_m20) |
+| `ustpa_casbuf` | 59358 | 4703 | casg impedance at 80 MHz (ohm) | 30 max | 23.7 (ff_3v6_m20) |
+
+The six range crossings and the trim over corners are recorded in `doc/crossings.rst`.
+The benches' CPU times at tt_3v3_27 on the extracted core (one `signoff sim` each, one core)
+are: tone 77 s, twotone 187 s, twotone_ref 447 s, compression 221 s, sp 19 s and
+quiescent 40 s. The whole `make signoff` took 11.9 minutes on 8 cores.
 
 ## 2 Use
 
@@ -58,15 +81,31 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`make trim` chooses the code pair at tt_3v3_27 and rewrites `benches/trim.inc`. `make
-bias-mismatch` runs the bias block's 30 fixed-seed mismatch samples. The targets `layout`,
-`extract`, `model`, `evm`, `datasheet`, `crossings` and `trim-corners` are not built yet and stop
-with an error.
+The power stage and the cascode buffer are drawn by short Magic scripts under `layout/`, which
+place the kit's device generators. `make layout` writes their GDS under `build/layout/`, and
+`make extract` runs `signoff extract` on each, which checks LVS and writes the extracted netlist
+under `build/extracted/`. Every bench of `signoff/ustpa.toml` simulates these two blocks from
+their extracted netlists, and each has its own configuration of kind analog
+(`signoff/ustpa_pa_core.toml`, `signoff/ustpa_casbuf.toml`) with DRC, LVS and one row on the
+block alone. `make pictures` redraws the layout pictures in `doc/`.
+
+The other targets run outside CI.
+
+| target | runs |
+|---|---|
+| `make trim` | chooses the code pair at tt_3v3_27 and rewrites `benches/trim.inc` |
+| `make trim-corners` | the aux code four steps either side of the held code at every corner and crossing |
+| `make crossings` | the whole circuit and the bias and buffer benches at the six range crossings |
+| `make stress` | device currents and voltages near compression, on the schematic core |
+| `make bias-mismatch` | the bias block's 30 fixed-seed mismatch samples |
+
+The targets `model`, `evm` and `datasheet` are not built yet and stop with an error.
 
 ## 3 Tools
 
-The project needs the sign-off command `signoff`, ngspice 45, the SKY130 PDK under `$PDK_ROOT`,
-and Python 3.11 with numpy, scipy and scikit-rf (`requirements.txt`). Only a last line of
+The project needs the sign-off command `signoff`, ngspice 45, Magic and netgen, the SKY130 PDK
+under `$PDK_ROOT`, and Python 3.11 with numpy, scipy and scikit-rf (`requirements.txt`). The
+layout pictures are drawn with the KLayout module of the interpreter named by `$PYTHON_EXE`. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on
 the pending list. ngspice raw files are read by the project's own reader (`ustpa/raw.py`),
 because the maintained reader that was tried (spicelib 1.6.4) failed to give the axis of
@@ -82,9 +121,10 @@ ngspice's binary transient and ac files.
 
 | folder | holds |
 |---|---|
-| `netlist/` | one SPICE subcircuit a block, and `ustpa_top.spice` |
-| `benches/` | ngspice decks, the common harness and the generated `trim.inc` |
+| `netlist/` | one SPICE subcircuit a block, the bias and RF levels, and `ustpa_top.spice` |
+| `benches/` | ngspice decks, the common harness, the crossing corners and the generated `trim.inc` |
 | `ustpa/` | the Python measurements |
 | `tests/` | pytest cases (`cases/`) and planted faults (`faults/`) |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failure notes |
+| `layout/` | Magic Tcl layout scripts and the layout picture script |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | design review table, crossings record, layout pictures and design failure notes |
