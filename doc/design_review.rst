@@ -54,7 +54,7 @@ The findings of the first review are listed by severity, highest first.
      - high
      - A CPU budget a bench (minutes set), two records at most in the level loop, one
        stepped-amplitude transient a model sweep, DC transfer curves for bias dependence.
-     - signoff sim at tt_3v3_27, extracted core, CPU seconds: tone 77, twotone 187, twotone_ref 447, compression 221, sp 19, quiescent 40; make trim 1030 s; the whole make signoff run took 11.9 minutes on 8 cores (schematic first cut: 71 s)
+     - signoff sim at tt_3v3_27, extracted core, CPU seconds: tone 77, twotone 187, twotone_ref 447, compression 221, sp 19, quiescent 40; make trim 1030 s; the whole make signoff run took 11.9 minutes and .ci/run in a fresh clone 13.7 minutes on 8 cores (schematic first cut: 71 s)
    * - R5
      - Sections fitted alone lose the shared-node cross terms, the driver and the input
        transformer, so the model misses the trimmed null by far more than 2 dB.

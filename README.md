@@ -69,7 +69,8 @@ and an LVS match for each, and one row on each block's extracted netlist.
 The six range crossings and the trim over corners are recorded in `doc/crossings.rst`.
 The benches' CPU times at tt_3v3_27 on the extracted core (one `signoff sim` each, one core)
 are: tone 77 s, twotone 187 s, twotone_ref 447 s, compression 221 s, sp 19 s and
-quiescent 40 s. The whole `make signoff` took 11.9 minutes on 8 cores.
+quiescent 40 s. The whole `make signoff` took 11.9 minutes on 8 cores, and `.ci/run` in a
+fresh clone with an empty HOME took 13.7 minutes.
 
 ## 2 Use
 
