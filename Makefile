@@ -13,7 +13,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 
 .PHONY: all venv test bench trim signoff check bias-mismatch stress layout extract \
-        pictures crossings trim-corners identify model evm mismatch-corners \
+        pictures crossings trim-corners memory identify model evm mismatch-corners \
         datasheet clean
 
 all: check
@@ -79,6 +79,14 @@ crossings: venv layout
 trim-corners: venv layout
 	signoff sim benches/crossings.toml trim_drift \
 	    --corner $(CORNERS),$(CROSSINGS) --out build/trim-corners
+
+#------------------------------------------------------------------------------
+# Bias settling and two-tone spacing
+#------------------------------------------------------------------------------
+MEMORY_CORNERS := tt_3v3_27,ss_3v0_m20,ff_3v6_m20
+
+memory: venv layout
+	signoff sim $(CONFIG) settling twotone twotone20 --corner $(MEMORY_CORNERS) --out build/memory
 
 #------------------------------------------------------------------------------
 # Layout and extraction

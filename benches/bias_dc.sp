@@ -1,13 +1,17 @@
-bias_dc: ustpa_bias operating point, trim sweeps and cascode current compliance
+bias_dc: ustpa_bias and its gate buffers, operating point, trim sweeps and cascode current compliance
 *------------------------------------------------------------------------------
-* bias_dc.sp  ustpa_bias operating point and trim sweeps
+* bias_dc.sp  ustpa_bias and gate buffers, operating point and trim sweeps
 *------------------------------------------------------------------------------
 
 .param code_main = 8
 .param code_aux  = 8
 
 xdut iref code_m0 code_m1 code_m2 code_m3 code_a0 code_a1 code_a2 code_a3
-+    vb_main vb_aux vb_drv ib_cas vdd_drv vdd_pa 0 ustpa_bias
++    vb_main_set vb_aux_set vb_drv ib_cas ib_buf_main ib_buf_aux vdd_drv vdd_pa 0 ustpa_bias
+
+* buffers as placed in the bias level
+xbuf_main vb_main_set vb_main vb_main ib_buf_main vdd_drv 0 ustpa_vbuf units=10
+xbuf_aux  vb_aux_set  vb_aux  vb_aux  ib_buf_aux  vdd_drv 0 ustpa_vbuf units=4
 
 *------------------------------------------------------------------------------
 * Supplies, reference and load

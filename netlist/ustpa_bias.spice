@@ -3,7 +3,7 @@
 *------------------------------------------------------------------------------
 
 .subckt ustpa_bias iref code_m0 code_m1 code_m2 code_m3 code_a0 code_a1 code_a2 code_a3
-+ vb_main vb_aux vb_drv ib_cas vdd_drv vdd_pa vss
++ vb_main vb_aux vb_drv ib_cas ib_buf_main ib_buf_aux vdd_drv vdd_pa vss
 
 *------------------------------------------------------------------------------
 * Reference and pmos master
@@ -21,6 +21,10 @@ xfeed_drv  vb_drv    pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=690
 xfeed_main main_rep  pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=170 nf=17 ad=26.1  as=26.1  pd=185.2 ps=185.2  $ 85 uA, 21 uA/um in 4 um, the gm3 null of the main section
 xfeed_aux  aux_rep   pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20  nf=2  ad=2.9   as=5.8   pd=20.58 ps=41.16  $ 10 uA, centre current adds 2.6 uA
 xfeed_ptat ptat_gate pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=30  nf=3  ad=5.8   as=5.8   pd=41.16 ps=41.16  $ 15 uA into the PTAT diode
+
+* gate bias buffers
+xfeed_buf_main ib_buf_main pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 10 uA
+xfeed_buf_aux  ib_buf_aux  pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 10 uA
 
 *------------------------------------------------------------------------------
 * Replicas
@@ -204,8 +208,8 @@ xsw_aux3_1 vb_aux code_a3  aux_mux2_1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 
 *------------------------------------------------------------------------------
 * Output decoupling
 *------------------------------------------------------------------------------
-xdecap_main vb_main vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, RF return for the gate resistor
-xdecap_aux  vb_aux  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, RF return for the gate resistor
+xdecap_main vb_main vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, keeps buffer ripple off the tree
+xdecap_aux  vb_aux  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, keeps buffer ripple off the tree
 
 *------------------------------------------------------------------------------
 * Cascode buffer bias

@@ -16,22 +16,25 @@ XCfeed  feed vss     sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56 m=2
 XCdrv   drv vss      sky130_fd_pr__cap_mim_m3_1    W=22.2 L=22.2
 * 1 pF: tunes the primary so that the input match stays real
 
-Xt1     drv feed sec vss ustpa_xfmr lp=2.5n ls=5.2n
+Xt1     drv feed g_main ct_main ustpa_xfmr lp=2.5n ls=5.2n
 * 2.5 to 5.2 nH: steps the driver swing up into the gate load. The drawn gate
 * buses and CS drain node lowered the match from 2.40 to 2.25 GHz with 6 nH.
 
 *==============================================================================
-* Gate coupling and bias feed
+* Gate bias feeds
 *==============================================================================
-XCcm    sec g_main   sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
-XCca    sec g_aux    sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
-* 4 pF: 16 ohm at 2.44 GHz, small against the gate reactance
-XRbm    vb_main g_main vss sky130_fd_pr__res_high_po W=0.35 L=4.4
-XRba    vb_aux  g_aux  vss sky130_fd_pr__res_high_po W=0.35 L=4.4
-* 5 kohm: high against the gate tank, low against gate leakage
-XCvbm   vb_main vss      sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
-XCvba   vb_aux  vss      sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
-* 4 pF: holds each gate bias through the 80 MHz beat
+* The main gate takes its bias through the secondary, so its DC path has no
+* resistor in it and settles with the buffer.
+XCct    ct_main vss      sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56
+* 10 pF: RF return of the secondary, 6.5 ohm at 2.44 GHz
+XRiso   vb_main ct_main vss sky130_fd_pr__res_high_po W=5.73 L=1.35
+* 150 ohm: keeps the secondary's return current out of the buffer, 1.5 ns
+
+XCca    g_main g_aux     sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
+* 4 pF: the aux gate keeps nearly the main gate's swing. At 1 pF it fell to
+* 0.78 of it and the aux code lost its hold on IMD3.
+XRba    vb_aux  g_aux  vss sky130_fd_pr__res_high_po W=0.69 L=1.32
+* 1.15 kohm: 5 ns with the 4 pF, and 1.2 kohm of load on the gate tank
 
 *==============================================================================
 * Power stage and output transformer

@@ -16,7 +16,7 @@ import numpy as np
 from matplotlib.figure import Figure
 from scipy.interpolate import CubicSpline
 
-from ustpa import MeasureError, compression, evm, model, mu, run_command, twotone
+from ustpa import MeasureError, compression, evm, model, mu, raw, run_command, twotone
 
 CORNERS = {
     "tt_3v3_27":  ("tt, 3.3 V, 27 °C",  "black"),
@@ -95,7 +95,8 @@ def read_twotone(run_dir):
 
     lower, upper = TONES
     beat = 1.0 / (upper - lower)
-    time, signal = twotone._transient(path, "v(rf_out)")
+    time, vectors = raw.transient(path, ["v(rf_out)"])
+    signal = vectors["v(rf_out)"]
     keep = np.append(np.diff(time) > 0.0, True)
     time, signal = time[keep], signal[keep]
 

@@ -134,24 +134,15 @@ def read_sweep(path):
     if len(transients) != 1 or len(small_signal) != 1:
         raise MeasureError(f"{path}: a sweep holds one ac plot and one transient plot "
                            f"(found {len(small_signal)} and {len(transients)})")
-    transient, probe = transients[0], small_signal[0]
+    probe = small_signal[0]
     frequency = probe.scale.real
     index = int(np.argmin(np.abs(frequency - FREQUENCY)))
     if abs(frequency[index] - FREQUENCY) > 1e-6 * FREQUENCY:
         raise MeasureError(f"{path}: the ac plot has no point at {FREQUENCY / 1e9:g} GHz")
     z_out = complex(probe.vector(NODES["output"])[index])
 
-    time = transient.scale.real
-    vectors = {name: transient.vector(node).real for name, node in NODES.items()}
-    for name, vector in [("time", time), *vectors.items()]:
-        if not np.all(np.isfinite(vector)):
-            raise MeasureError(f"{path}: non-finite samples in {name} (garbled file)")
-    steps = np.diff(time)
-    if np.any(steps < 0.0):
-        raise MeasureError(f"{path}: time runs backwards (garbled file)")
-    keep = np.append(steps > 0.0, True)
-    time = time[keep]
-    vectors = {name: vector[keep] for name, vector in vectors.items()}
+    time, saved = raw.transient(path, list(NODES.values()))
+    vectors = {name: saved[node] for name, node in NODES.items()}
 
     # steps long enough for a settled window
     window = PERIODS / FREQUENCY

@@ -194,6 +194,29 @@ def _ascii_values(content, position, points, variables, is_complex, path):
     return data, end
 
 
+def transient(path, nodes):
+    """Time and the named vectors of the file's transient plot, checked.
+
+    Equal time stamps would stop a spline, so only the last of each is kept.
+    """
+    plots = [plot for plot in read(path) if plot.names[0].lower() == "time"]
+    if len(plots) != 1:
+        raise RawError(f"{path}: expected one transient plot (found {len(plots)})")
+    plot = plots[0]
+    time = plot.scale.real
+    vectors = {node: plot.vector(node).real for node in nodes}
+    if time.size < 4:
+        raise RawError(f"{path}: only {time.size} time points")
+    for name, vector in [("time", time), *vectors.items()]:
+        if not np.all(np.isfinite(vector)):
+            raise RawError(f"{path}: non-finite samples in {name} (garbled file)")
+    steps = np.diff(time)
+    if np.any(steps < 0.0):
+        raise RawError(f"{path}: time runs backwards (garbled file)")
+    keep = np.append(steps > 0.0, True)
+    return time[keep], {node: vector[keep] for node, vector in vectors.items()}
+
+
 # ------------------------------------------------------------------------------
 # Writing
 # ------------------------------------------------------------------------------

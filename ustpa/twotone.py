@@ -15,19 +15,6 @@ GRID_POINTS = 2048
 BIN_TOLERANCE = 1e-6
 
 
-def _transient(path, node):
-    plots = raw.read(path)
-    transients = [plot for plot in plots if plot.names[0].lower() == "time"]
-    if not transients:
-        raise MeasureError(f"{path}: no transient plot (no 'time' scale)")
-    for plot in transients:
-        try:
-            return plot.scale.real, plot.vector(node).real
-        except raw.RawError as error:
-            missing = error
-    raise missing
-
-
 def _bin(frequency, beat):
     position = frequency * beat
     index = round(position)
@@ -52,18 +39,8 @@ def measure(path, tones, node="v(rf_out)", load=50.0, target=1.05):
     beat = 1.0 / (upper - lower)
 
     # load and check the record
-    time, signal = _transient(path, node)
-    if time.size < 4:
-        raise MeasureError(f"{path}: only {time.size} time points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError(f"{path}: non-finite samples (garbled file)")
-    steps = np.diff(time)
-    if np.any(steps < 0.0):
-        raise MeasureError(f"{path}: time runs backwards (garbled file)")
-
-    # Equal time stamps would stop the spline, so only the last of each is kept.
-    keep = np.append(steps > 0.0, True)
-    time, signal = time[keep], signal[keep]
+    time, vectors = raw.transient(path, [node])
+    signal = vectors[node]
 
     # last beat
     stop = time[-1]
