@@ -72,7 +72,7 @@ crossings: venv layout
 	@status=0; \
 	signoff sim benches/crossings.toml tone twotone compression sp quiescent \
 	    --corner $(CROSSINGS) --out build/crossings || status=1; \
-	signoff sim benches/crossings.toml bias_dc casbuf_dc --schematic \
+	signoff sim benches/crossings.toml bias_dc casbuf_dc vbuf_loop --schematic \
 	    --corner $(CROSSINGS) --out build/crossings-blocks || status=1; \
 	exit $$status
 

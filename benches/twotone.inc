@@ -1,18 +1,20 @@
 *------------------------------------------------------------------------------
 * twotone.inc  two-tone sources and level loop
 *------------------------------------------------------------------------------
-* Two tones in series, levels set below. The deck sets f_lo and f_hi; the
-* record is three beats and the last one is read.
+* Two tones in series, levels set below. The deck sets f_lo, f_hi and
+* read_beats; the record is three beats and the last read_beats are read.
 Vlo src_lo 0   dc 0 ac 1 sin(0 0 {f_lo})
 Vhi src src_lo dc 0 ac 0 sin(0 0 {f_hi})
 .csparam f_lo={f_lo}
 .csparam f_hi={f_hi}
+.csparam read_beats={read_beats}
 
 .save v(rf_out)
 .control
 set target = 1.05
 let beat = 1/(f_hi - f_lo)
 let record = 3*beat
+let window = read_beats*beat
 
 *------------------------------------------------------------------------------
 * first levels from the small-signal gain of each tone
@@ -36,8 +38,8 @@ repeat 2
   alter @vlo[sin] = [ 0 $&amp_lo $&f_lo ]
   alter @vhi[sin] = [ 0 $&amp_hi $&f_hi ]
   tran 5p $&record 0 5p
-  let tstop = 3*beat
-  let tstart = 2*beat
+  let tstop = record
+  let tstart = record - window
   let c_lo = v(rf_out)*cos(2*pi*f_lo*time)
   let s_lo = v(rf_out)*sin(2*pi*f_lo*time)
   let c_hi = v(rf_out)*cos(2*pi*f_hi*time)
@@ -46,8 +48,8 @@ repeat 2
   meas tran is_lo integ s_lo from=$&tstart to=$&tstop
   meas tran ic_hi integ c_hi from=$&tstart to=$&tstop
   meas tran is_hi integ s_hi from=$&tstart to=$&tstop
-  let pout_lo = 10*log10((2*sqrt(ic_lo^2+is_lo^2)/beat)^2/(2*50)/1e-3)
-  let pout_hi = 10*log10((2*sqrt(ic_hi^2+is_hi^2)/beat)^2/(2*50)/1e-3)
+  let pout_lo = 10*log10((2*sqrt(ic_lo^2+is_lo^2)/window)^2/(2*50)/1e-3)
+  let pout_hi = 10*log10((2*sqrt(ic_hi^2+is_hi^2)/window)^2/(2*50)/1e-3)
   echo "record $pass: pin $pin_lo $pin_hi dBm, pout $&pout_lo $&pout_hi dBm"
   let next_lo = $pin_lo + $target - pout_lo
   let next_hi = $pin_hi + $target - pout_hi

@@ -11,6 +11,6 @@ ustpa two-tone bench
 Rsrc  src    rf_in 50
 Rload rf_out 0     50
 
-.param f_lo=2.40e9 f_hi=2.48e9
+.param f_lo=2.40e9 f_hi=2.48e9 read_beats=1
 .include $ROOT/benches/twotone.inc
 .end

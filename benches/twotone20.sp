@@ -11,6 +11,6 @@ ustpa two-tone bench, 20 MHz spacing
 Rsrc  src    rf_in 50
 Rload rf_out 0     50
 
-.param f_lo=2.43e9 f_hi=2.45e9
+.param f_lo=2.43e9 f_hi=2.45e9 read_beats=2
 .include $ROOT/benches/twotone.inc
 .end

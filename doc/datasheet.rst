@@ -20,19 +20,27 @@ The output transformer carries the drain's DC feed and presents an 81 to 92 ohm 
     |
   [ustpa_bias_level]                       vb_main, vb_aux, vb_drv, casg
     ustpa_bias    replica mirrors, trim strings  ---------------------------+
+    ustpa_vbuf x2 gate bias buffers, 10 pF each                             |
     ustpa_casbuf  native follower, 88 pF (drawn)                            |
                                                                             v
-  [ustpa_rf_level]                                   +-- 4 pF --> g_main --+
-  rf_in --> [ustpa_driver] --> [T1 2.5:5.2 nH] ------+                     |
-  50 ohm     res-feedback CS                         +-- 4 pF --> g_aux ---+
-                                                     (5 kohm feeds from vb_main, vb_aux)
-                                                                           |
+  [ustpa_rf_level]                   vb_main -- 150 ohm --+-- 10 pF
+                                                          | (cold end)
+  rf_in --> [ustpa_driver] --> [T1 2.5:5.2 nH] -----------+---------> g_main --+
+  50 ohm     res-feedback CS                              +-- 4 pF --> g_aux ---+
+                                                 vb_aux -- 1.15 kohm --^        |
+                                                                                |
     rf_out <-- [T2 2.7:1.6 nH, 1.7 pF] <-- d -- [ustpa_pa_core] main 320 um + aux 128 um
     50 ohm       primary on vdd_pa                  under one CG (2000 um, L 0.5), drawn
 
+The main gate takes its bias through the input transformer's secondary, whose cold end is a
+10 pF RF return fed through 150 ohm from the main gate bias buffer. The aux gate is coupled
+from the main gate through 4 pF and fed through 1.15 kohm from the aux buffer. Each buffer
+(ustpa_vbuf) is a native-pair error amplifier around a native source follower, so the gate
+biases stay put after a change of drive level although the sections draw a mean gate current.
+
 The power stage (ustpa_pa_core) and the cascode buffer (ustpa_casbuf) are drawn in Magic from
 the kit's device generators and simulated from their extracted netlists (capacitance only). The
-driver, the bias block and the two lumped transformers (k 0.75, Q 12) are simulated from their
+driver, the bias block, the gate bias buffers and the two lumped transformers (k 0.75, Q 12) are simulated from their
 schematics.
 
 2 Pins

@@ -22,10 +22,6 @@ xfeed_main main_rep  pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=170
 xfeed_aux  aux_rep   pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20  nf=2  ad=2.9   as=5.8   pd=20.58 ps=41.16  $ 10 uA, centre current adds 2.6 uA
 xfeed_ptat ptat_gate pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=30  nf=3  ad=5.8   as=5.8   pd=41.16 ps=41.16  $ 15 uA into the PTAT diode
 
-* gate bias buffers
-xfeed_buf_main ib_buf_main pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 10 uA
-xfeed_buf_aux  ib_buf_aux  pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 10 uA
-
 *------------------------------------------------------------------------------
 * Replicas
 *------------------------------------------------------------------------------
@@ -218,5 +214,11 @@ xcas_sink    cas_mid  iref     vss     vss    sky130_fd_pr__nfet_01v8      l=2  
 xcas_cascode cas_gate vdd_drv  cas_mid vss    sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ holds cas_mid below vdd_drv
 xcas_diode   cas_gate cas_gate vdd_pa  vdd_pa sky130_fd_pr__pfet_g5v0d10v5 l=4   w=90  nf=3 ad=17.4 as=17.4 pd=121.2 ps=121.2  $ L 4 for compliance, 5 uA a finger
 xcas_out     ib_cas   cas_gate vdd_pa  vdd_pa sky130_fd_pr__pfet_g5v0d10v5 l=4   w=240 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9  $ 8/3 of the diode, 40 uA
+
+*------------------------------------------------------------------------------
+* Gate bias buffer feeds
+*------------------------------------------------------------------------------
+xfeed_buf_main ib_buf_main pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 10 uA
+xfeed_buf_aux  ib_buf_aux  pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 10 uA
 
 .ends ustpa_bias

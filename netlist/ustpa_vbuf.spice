@@ -18,13 +18,14 @@ xsink       out  ib vss vss sky130_fd_pr__nfet_01v8 l=1 w={20*units} nf={2*units
 * error amplifier
 *------------------------------------------------------------------------------
 * Native pair: the inputs sit at 0.6 to 0.9 V, too low for a thin-oxide pair
-* and its tail at vdd_drv 1.62 V. W 20, L 2 keeps its offset near 1 mV.
-xin_ref   mirror in   tail vss sky130_fd_pr__nfet_05v0_nvt l=2 w=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-xin_fb    gate   sense tail vss sky130_fd_pr__nfet_05v0_nvt l=2 w=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+* and its tail at vdd_drv 1.62 V. W 40, L 4 holds the buffer's share of the
+* aux bias spread near 1 mV.
+xin_ref   mirror in    tail vss sky130_fd_pr__nfet_05v0_nvt l=4 w=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+xin_fb    gate   sense tail vss sky130_fd_pr__nfet_05v0_nvt l=4 w=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 * Low-threshold load: a pfet_01v8 diode drops 1.15 V at ss, -20 C, which
 * leaves the pair no drain voltage at vdd_drv 1.62 V.
-xload_in  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
-xload_out gate   mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xload_in  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+xload_out gate   mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 
 * dominant pole: 5 pF against about 2 Mohm, loop crossing near 5 MHz
 xcomp     gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50

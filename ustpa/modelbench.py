@@ -174,7 +174,7 @@ def sweep_deck(aux_shift, amplitudes):
 
 def twotone_deck(aux_shift):
     return _deck("ustpa model two-tone", aux_shift,
-                 ".param f_lo=2.40e9 f_hi=2.48e9\n"
+                 ".param f_lo=2.40e9 f_hi=2.48e9 read_beats=1\n"
                  f".include {ROOT / 'benches' / 'twotone.inc'}\n")
 
 

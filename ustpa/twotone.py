@@ -15,12 +15,12 @@ GRID_POINTS = 2048
 BIN_TOLERANCE = 1e-6
 
 
-def _bin(frequency, beat):
-    position = frequency * beat
+def _bin(frequency, window):
+    position = frequency * window
     index = round(position)
     if abs(position - index) > BIN_TOLERANCE * max(1.0, position):
         raise MeasureError(f"{frequency / 1e9:g} GHz is not a whole number of cycles in "
-                           f"one beat ({beat * 1e9:g} ns)")
+                           f"the window ({window * 1e9:g} ns)")
     return index
 
 
@@ -28,31 +28,34 @@ def _dbm(amplitude, load):
     return 10.0 * math.log10(amplitude ** 2 / (2.0 * load) / 1e-3)
 
 
-def measure(path, tones, node="v(rf_out)", load=50.0, target=1.05):
-    """Tone powers and third-order products over the last beat of a transient."""
+def measure(path, tones, node="v(rf_out)", load=50.0, target=1.05, beats=1):
+    """Tone powers and third-order products over the last beats of a transient."""
     lower, upper = sorted(float(tone) for tone in tones)
     if lower <= 0.0 or upper == lower or 2.0 * lower <= upper:
         raise MeasureError(f"tones must be distinct and the lower product above 0 Hz "
                            f"(got {tones[0]:g} and {tones[1]:g})")
     if load <= 0.0:
         raise MeasureError(f"load must be positive (got {load})")
-    beat = 1.0 / (upper - lower)
+    if beats < 1 or beats != int(beats):
+        raise MeasureError(f"beats must be a whole number of 1 or more (got {beats})")
+    window = int(beats) / (upper - lower)
 
     # load and check the record
     time, vectors = raw.transient(path, [node])
     signal = vectors[node]
 
-    # last beat
+    # last beats, one window
     stop = time[-1]
-    start = stop - beat
-    if time[0] > start + 1e-9 * beat:
+    start = stop - window
+    if time[0] > start + 1e-9 * window:
+        read = "one beat" if beats == 1 else f"{int(beats)} beats"
         raise MeasureError(f"{path}: covers {(stop - time[0]) * 1e9:.4g} ns, "
-                           f"less than one beat of {beat * 1e9:.4g} ns")
+                           f"less than {read} of {window * 1e9:.4g} ns")
     bins = {
-        "lo": _bin(lower, beat),
-        "hi": _bin(upper, beat),
-        "imd_lo": _bin(2.0 * lower - upper, beat),
-        "imd_hi": _bin(2.0 * upper - lower, beat),
+        "lo": _bin(lower, window),
+        "hi": _bin(upper, window),
+        "imd_lo": _bin(2.0 * lower - upper, window),
+        "imd_hi": _bin(2.0 * upper - lower, window),
     }
 
     # uniform grid
@@ -62,7 +65,7 @@ def measure(path, tones, node="v(rf_out)", load=50.0, target=1.05):
     while points < 4 * bins["imd_hi"] or points < 2 * window_samples:
         points *= 2
     spline = CubicSpline(time[first:], signal[first:])
-    grid = start + beat * np.arange(points) / points
+    grid = start + window * np.arange(points) / points
     spectrum = np.fft.rfft(spline(grid)) / points
     amplitude = {name: 2.0 * abs(spectrum[index]) for name, index in bins.items()}
     for name, value in amplitude.items():
@@ -94,6 +97,8 @@ def _parse(argv):
                         help="tone frequencies in Hz, either order")
     parser.add_argument("--node", default="v(rf_out)", help="output vector (default v(rf_out))")
     parser.add_argument("--load", type=float, default=50.0, help="load in ohm (default 50)")
+    parser.add_argument("--beats", type=int, default=1,
+                        help="beats read at the end of the record (default 1)")
     parser.add_argument("--target", type=float, default=1.05,
                         help="tone power in dBm that pout_tone_dbm is judged against (default 1.05)")
     return parser.parse_args(argv)
@@ -102,7 +107,8 @@ def _parse(argv):
 def main(argv=None):
     arguments = _parse(argv)
     return run_command("twotone", lambda: measure(
-        arguments.file, arguments.tones, arguments.node, arguments.load, arguments.target))
+        arguments.file, arguments.tones, arguments.node, arguments.load, arguments.target,
+        arguments.beats))
 
 
 if __name__ == "__main__":

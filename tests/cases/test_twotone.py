@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from commands import assert_fails, run_module
-from ustpa import raw, twotone
+from ustpa import MeasureError, raw, twotone
 
 F_LO = 2.40e9
 F_HI = 2.48e9
@@ -18,7 +18,7 @@ LOAD = 50.0
 
 
 def record(path, amplitude_lo, amplitude_hi, a1, a3, extra_lo=0.0, extra_hi=0.0,
-           binary=True, span=25e-9, seed=1):
+           binary=True, span=25e-9, seed=1, tones=(F_LO, F_HI)):
     """Two tones through y = a1*x + a3*x^3 on a jittered time grid.
 
     extra_lo and extra_hi add a tone of that amplitude straight onto the lower
@@ -30,11 +30,12 @@ def record(path, amplitude_lo, amplitude_hi, a1, a3, extra_lo=0.0, extra_hi=0.0,
     time = time[time < span]
     time = np.append(time, span)
 
-    drive = amplitude_lo * np.cos(2 * np.pi * F_LO * time) \
-        + amplitude_hi * np.cos(2 * np.pi * F_HI * time)
+    lower, upper = tones
+    drive = amplitude_lo * np.cos(2 * np.pi * lower * time) \
+        + amplitude_hi * np.cos(2 * np.pi * upper * time)
     output = a1 * drive + a3 * drive ** 3 \
-        + extra_lo * np.cos(2 * np.pi * (2 * F_LO - F_HI) * time) \
-        + extra_hi * np.cos(2 * np.pi * (2 * F_HI - F_LO) * time)
+        + extra_lo * np.cos(2 * np.pi * (2 * lower - upper) * time) \
+        + extra_hi * np.cos(2 * np.pi * (2 * upper - lower) * time)
     raw.write(path, ["time", "v(rf_out)", "v(rf_in)"],
               np.column_stack([time, output, drive]), binary=binary)
     return path
@@ -102,6 +103,25 @@ def test_cli_prints_figures(tmp_path):
     assert list(figures) == ["pout_lo_dbm", "pout_hi_dbm", "pout_tone_dbm",
                              "imd3_lo_dbc", "imd3_hi_dbc", "imd3_dbc"]
     assert figures["imd3_dbc"] == pytest.approx(-37.03, abs=0.1)
+
+
+def test_two_beats_at_20_mhz_spacing(tmp_path):
+    # 2.43 GHz runs 121.5 cycles in one 50 ns beat, so only two beats fall on bins
+    tones = (2.43e9, 2.45e9)
+    path = record(tmp_path / "narrow.raw", 0.3, 0.3, 10.0, -2.0, span=150e-9, tones=tones,
+                  extra_hi=0.002)
+    with pytest.raises(MeasureError, match="whole number of cycles"):
+        twotone.measure(path, tones)
+    figures = twotone.measure(path, tones, beats=2)
+    tone_lo, tone_hi, product_lo, product_hi = cubic_answer(0.3, 0.3, 10.0, -2.0, extra_hi=0.002)
+    assert figures["imd3_lo_dbc"] == pytest.approx(dbc(product_lo, tone_lo), abs=0.05)
+    assert figures["imd3_hi_dbc"] == pytest.approx(dbc(product_hi, tone_hi), abs=0.05)
+    assert figures["imd3_dbc"] == pytest.approx(figures["imd3_lo_dbc"], abs=1e-9)
+
+
+def test_beats_longer_than_the_record_fail(tmp_path):
+    path = record(tmp_path / "short.raw", 0.3, 0.3, 10.0, -2.0, span=20e-9)
+    assert_fails(run_cli(path, "--tones", F_LO, F_HI, "--beats", 2), "less than 2 beats")
 
 
 def test_other_node_and_load(tmp_path):

@@ -14,21 +14,28 @@ code pins.
    |
  [ustpa_bias_level]                        vb_main, vb_aux, vb_drv, casg
    ustpa_bias     replica mirrors, trim strings  ----------------------------+
+   ustpa_vbuf x2  gate bias buffers, 10 pF each                              |
    ustpa_casbuf   native follower, 88 pF (drawn)                             |
                                                                              v
- [ustpa_rf_level]                                     +-- 4 pF --> g_main --+
- rf_in --> [ustpa_driver] --> [T1 2.5:5.2 nH] --------+                     |
- 50 ohm     res-feedback CS                           +-- 4 pF --> g_aux ---+
-            nfet_01v8 96 um                           (5 kohm feeds from vb_main, vb_aux)
-                                                                            |
+ [ustpa_rf_level]                    vb_main -- 150 ohm --+-- 10 pF
+                                                          | (cold end)
+ rf_in --> [ustpa_driver] --> [T1 2.5:5.2 nH] ------------+---------> g_main --+
+ 50 ohm     res-feedback CS                               +-- 4 pF --> g_aux ---+
+            nfet_01v8 96 um                      vb_aux -- 1.15 kohm --^        |
+                                                                                |
    rf_out <-- [T2 2.7:1.6 nH, 1.7 pF] <-- d -- [ustpa_pa_core] main 320 um + aux 128 um
    50 ohm       primary on vdd_pa                  under one CG (2000 um, L 0.5), drawn
 ```
 
 The transformers are lumped models (k 0.75, Q 12 at 2.44 GHz) outside the drawn core. The bias
-level holds the bias block and the cascode buffer; the RF level holds the driver, both
-transformers, the gate feeds and the power stage. The reference two-tone bench instantiates
-the same RF level with both gate feeds on one bias.
+level holds the bias block, the two gate bias buffers and the cascode buffer; the RF level
+holds the driver, both transformers, the gate feeds and the power stage. The main gate takes
+its bias through the input transformer's secondary, whose cold end is an RF return fed from
+the main buffer, so the main gate's DC path holds no resistor. The aux gate is coupled from the
+main gate through 4 pF and fed from the aux buffer. Under drive the sections draw a mean gate
+current (in the kit's models), and the buffers (native-pair error amplifier, native follower)
+hold both gate biases through the envelope band. The reference two-tone bench instantiates the
+same RF level with both gate feeds on one bias.
 
 ## 1 Results
 
@@ -115,6 +122,7 @@ The other targets run outside CI.
 | `make trim` | chooses the code pair at tt_3v3_27 and rewrites `benches/trim.inc` |
 | `make trim-corners` | the aux code four steps either side of the held code at every corner and crossing |
 | `make crossings` | the whole circuit and the bias and buffer benches at the six range crossings |
+| `make memory` | the settling bench and the two-tone at 80 and 20 MHz spacing at tt_3v3_27, ss_3v0_m20 and ff_3v6_m20 |
 | `make stress` | device currents and voltages near compression, on the schematic core |
 | `make bias-mismatch` | the bias block's 30 fixed-seed mismatch samples |
 | `make model CORNER=...` | a fresh identification of the behavioural model at that corner, with its coefficients and IMD3 |
