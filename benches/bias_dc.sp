@@ -7,7 +7,7 @@ bias_dc: ustpa_bias and its gate buffers, operating point, trim sweeps and casco
 .param code_aux  = 8
 
 xdut iref code_m0 code_m1 code_m2 code_m3 code_a0 code_a1 code_a2 code_a3
-+    vb_main_set vb_aux_set vb_drv ib_cas ib_buf_main ib_buf_aux vdd_drv vdd_pa 0 ustpa_bias
++    vb_main_set vb_aux_set vb_drv ib_cas ib_buf_main ib_buf_aux casg_load vdd_drv vdd_pa 0 ustpa_bias
 
 * buffers as placed in the bias level
 xbuf_main vb_main_set vb_main vb_main ib_buf_main vdd_drv 0 ustpa_vbuf units=10
@@ -20,6 +20,7 @@ vpa    vdd_pa   0        {vdd}
 vdrv   vdd_drv  0        {vdd_drv}
 iref   vdd_drv  iref     30u
 vcas   ib_cas   0        1.5
+vcasg  casg_load 0       1.9
 
 *------------------------------------------------------------------------------
 * Code pins
@@ -98,6 +99,8 @@ let drv_id_ma  = -i(vd_drv)*1e3
 let pin_top    = v(vdd_pa) - 0.7
 echo "vb_main_v = $&vb_main_v"
 echo "vb_aux_v = $&vb_aux_v"
+let casg_load_ua = i(vcasg)*1e6
+echo "casg_load_ua = $&casg_load_ua"
 echo "vb_drv_v = $&vb_drv_v"
 echo "ib_cas_ua = $&ib_cas_ua"
 echo "i_bias_ua = $&i_bias_ua"

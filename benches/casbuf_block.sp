@@ -8,7 +8,7 @@ casbuf_block: cascode-gate bias buffer impedance at the two-tone beat
 *------------------------------------------------------------------------------
 vblock  vddb   0      {vdd}
 vpa     vddpa  0      {vdd}
-iib     vddb   ib     40u
+iib     vddb   ib     60u
 xdut    casg   ib     vddb   0      ustpa_casbuf
 
 *------------------------------------------------------------------------------

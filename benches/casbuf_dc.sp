@@ -10,8 +10,10 @@ casbuf_dc: cascode-gate bias buffer, DC levels and impedance
 * current plus ib.
 vblock  vddb   0      {vdd}
 vpa     vddpa  0      {vdd}  ac 0
-iib     vddb   ib     40u
+iib     vddb   ib     60u
 xdut    casg   ib     vddb   0      ustpa_casbuf
+* the bias block's load on casg, which the follower also carries
+iload   casg   0      160u
 
 *------------------------------------------------------------------------------
 * power stage with both sections on one gate source

@@ -18,7 +18,7 @@ Rload rf_out 0 50
 .save v(rf_out) v(env) v(xdut.xrf.g_main) v(xdut.xrf.g_aux) v(xdut.vb_main) v(xdut.vb_aux) v(xdut.casg)
 .control
 let step_at = 8e-9
-let record = 48e-9
+let record = 96e-9
 
 * envelope peak of two tones at 1.05 dBm each, from the small-signal gain
 ac lin 1 2.44e9 2.44e9

@@ -5,7 +5,7 @@ vbuf_loop: gate bias buffers, loop gain into their loads
 .include $ROOT/benches/trim.inc
 
 xdut iref code_m0 code_m1 code_m2 code_m3 code_a0 code_a1 code_a2 code_a3
-+    vb_main_set vb_aux_set vb_drv ib_cas ib_buf_main ib_buf_aux vdd_drv vdd_pa 0 ustpa_bias
++    vb_main_set vb_aux_set vb_drv ib_cas ib_buf_main ib_buf_aux casg_load vdd_drv vdd_pa 0 ustpa_bias
 xbuf_main vb_main_set sense_main vb_main ib_buf_main vdd_drv 0 ustpa_vbuf units=10
 xbuf_aux  vb_aux_set  sense_aux  vb_aux  ib_buf_aux  vdd_drv 0 ustpa_vbuf units=4
 
@@ -21,15 +21,18 @@ vinj_aux  sense_aux  vb_aux  dc 0 ac 0
 xiso   vb_main ct_main 0 sky130_fd_pr__res_high_po W=5.73 L=1.35
 xct    ct_main 0       sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56
 cgate  ct_main 0       1.5p
-* aux: 1.5 kohm feed into the aux gate and its 1 pF coupling
-xfeed  vb_aux g_aux 0  sky130_fd_pr__res_high_po W=0.35 L=1.32
-cgaux  g_aux 0         1.2p
+* aux: 1.15 kohm feed into the aux gate, coupled through 4 pF to the main
+* gate, which sits on the secondary's return below the RF band
+xfeed  vb_aux g_aux 0  sky130_fd_pr__res_high_po W=0.69 L=1.32
+xcc    g_aux ct_main   sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
+cgaux  g_aux 0         0.3p
 
 *------------------------------------------------------------------------------
 * Supplies, reference and code pins
 *------------------------------------------------------------------------------
 .include $ROOT/benches/pins.inc
 vcas   ib_cas  0 1.5
+vcasg  casg_load 0 1.9
 
 .control
 set num_threads=1

@@ -436,3 +436,45 @@ synthetic sweeps and deliberately broken copies of the code. Ten findings were m
      - low
      - Pending list renewed and the run recorded in the datasheet.
      - signoff/pending, datasheet
+
+6 Gate bias settling
+====================
+
+The model's stepped identification reads each step a few nanoseconds after an amplitude
+step, so the stage's bias must settle within that time. Runs on the landed design showed
+that it did not, and this work rebuilt the gate bias feeds. The findings that opened the
+work are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - action
+     - test or run
+   * - N1
+     - A 20 MHz two-tone (2.43 and 2.45 GHz, 150 ns, two beats read) at ff_3v6_m20 gave
+       -41.0 and -40.8 dBc at 0.90 dBm per tone against -41.6 and -40.7 dBc at 80 MHz,
+       while the model read -43.2 dBc. The transistors' IMD3 hardly moves with the beat,
+       so the model's miss is not memory at the beat.
+     - high
+     - The 20 MHz two-tone is a bench of its own (twotone20) in make memory.
+     - make memory (section 6.3)
+   * - N2
+     - After a step from small signal to the two-tone envelope peak at ff_3v6_m20, the
+       output read 4 to 8 ns in was 1.2 % below its value at the step's end, and vb_main
+       and vb_aux dipped by about 0.5 mV and recovered over about 20 ns.
+     - high
+     - The settling bench reads the output phasor after such a step; the gate feeds were
+       rebuilt (D1 to D5 below).
+     - settling bench, own row settle_error (0.1 % max at ff_3v6_m20 and ss_3v0_m20)
+   * - N3
+     - The model bench reads each 10 ns step 6 to 10 ns in, and at ff_3v6_m20 the output
+       phasor still moved by 0.04 to 0.22 % between the last two windows of a step, a large
+       part of the 2.8 % by which the stage compresses at the two-tone peak.
+     - high
+     - The bias now settles (D1 to D5). The identification itself is rebuilt in later
+       work, which prints the worst step's settling.
+     - settling bench; model bench in make signoff

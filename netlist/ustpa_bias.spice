@@ -3,7 +3,7 @@
 *------------------------------------------------------------------------------
 
 .subckt ustpa_bias iref code_m0 code_m1 code_m2 code_m3 code_a0 code_a1 code_a2 code_a3
-+ vb_main vb_aux vb_drv ib_cas ib_buf_main ib_buf_aux vdd_drv vdd_pa vss
++ vb_main vb_aux vb_drv ib_cas ib_buf_main ib_buf_aux casg_load vdd_drv vdd_pa vss
 
 *------------------------------------------------------------------------------
 * Reference and pmos master
@@ -213,12 +213,23 @@ xdecap_aux  vb_aux  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, keeps bu
 xcas_sink    cas_mid  iref     vss     vss    sky130_fd_pr__nfet_01v8      l=2   w=12  nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ three reference fingers, 15 uA
 xcas_cascode cas_gate vdd_drv  cas_mid vss    sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10  nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ holds cas_mid below vdd_drv
 xcas_diode   cas_gate cas_gate vdd_pa  vdd_pa sky130_fd_pr__pfet_g5v0d10v5 l=4   w=90  nf=3 ad=17.4 as=17.4 pd=121.2 ps=121.2  $ L 4 for compliance, 5 uA a finger
-xcas_out     ib_cas   cas_gate vdd_pa  vdd_pa sky130_fd_pr__pfet_g5v0d10v5 l=4   w=240 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9  $ 8/3 of the diode, 40 uA
+xcas_out     ib_cas   cas_gate vdd_pa  vdd_pa sky130_fd_pr__pfet_g5v0d10v5 l=4   w=360 nf=12 ad=52.2 as=60.9 pd=363.5 ps=424.1  $ 4 times the diode, 60 uA: raises casg by 90 to 120 mV
 
 *------------------------------------------------------------------------------
 * Gate bias buffer feeds
 *------------------------------------------------------------------------------
 xfeed_buf_main ib_buf_main pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 10 uA
 xfeed_buf_aux  ib_buf_aux  pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 10 uA
+
+*------------------------------------------------------------------------------
+* Cascode gate load
+*------------------------------------------------------------------------------
+* The common gate's rectified gate current moves casg after a change of drive,
+* and the buffer's follower answers with its 1/gm against 88 pF (about 50 ns
+* at 80 uA). The 60 uA buffer current and this sink run the follower at
+* 280 uA. casg ends 40 to 60 mV above its level at 40 uA and no sink, because
+* a larger sink alone cost 1.4 dB of OP1dB at ss, 3.0 V, 85 C, low passives.
+xcasg_sink    casg_mid  iref    vss      vss sky130_fd_pr__nfet_01v8      l=2   w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86  $ 32 reference fingers, 160 uA
+xcasg_cascode casg_load vdd_drv casg_mid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=40  nf=4  ad=5.8   as=8.7   pd=42.32 ps=63.48  $ takes the 2 V of casg off the thin-oxide sink
 
 .ends ustpa_bias

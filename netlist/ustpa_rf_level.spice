@@ -34,7 +34,8 @@ XCca    g_main g_aux     sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
 * 4 pF: the aux gate keeps nearly the main gate's swing. At 1 pF it fell to
 * 0.78 of it and the aux code lost its hold on IMD3.
 XRba    vb_aux  g_aux  vss sky130_fd_pr__res_high_po W=0.69 L=1.32
-* 1.15 kohm: 5 ns with the 4 pF, and 1.2 kohm of load on the gate tank
+* 1.15 kohm: 5 ns with the 4 pF. 620 ohm took 1 dB of drive gain and OP1dB
+* down to 12.5 dBm at ss, 3.0 V, 85 C with low passives.
 
 *==============================================================================
 * Power stage and output transformer

@@ -13,6 +13,8 @@ from ustpa import MeasureError, raw, run_command
 FREQUENCY = 2.44e9
 SAMPLES_PER_PERIOD = 32
 FINAL_PERIODS = 5
+SMOOTH_PERIODS = 10
+TAIL = 10e-9
 READ_AT = 6e-9
 RING_UP = 2e-9
 TOLERANCE_PCT = 0.02
@@ -63,25 +65,36 @@ def measure(path, read_at=READ_AT, tolerance_pct=TOLERANCE_PCT, bias=True):
     # whole periods before and after the step
     before = int((start - time[0]) / period)
     after = int((time[-1] - start) / period)
-    if before < FINAL_PERIODS or after * period < read_at + 4 * FINAL_PERIODS * period:
+    tail = int(round(TAIL / period))
+    if before < FINAL_PERIODS or after * period < read_at + 2 * TAIL:
         raise MeasureError(f"{path}: {before} periods before the step and {after} after "
                            f"are too few (truncated file?)")
     phasor, _ = periods(time, vectors[OUTPUT], start, after)
-    final = np.mean(phasor[-FINAL_PERIODS:])
+    final = np.mean(phasor[-tail:])
     if final == 0.0:
         raise MeasureError(f"{path}: no output at {FREQUENCY / 1e9:g} GHz")
-    error = 100.0 * np.abs(phasor - final) / abs(final)
-    ends = start + period * np.arange(1, after + 1)
 
-    # The last periods set the final value, so a record that has not settled
-    # before them cannot give a settling time.
-    late = ends - period >= start + read_at
+    # The last 10 ns set the final value. A slow tail (a bias node with a
+    # time constant of tens of ns) hides inside it, so the 10 ns before must
+    # agree with it to a quarter of the band, or the record is refused.
+    drift = 100.0 * abs(np.mean(phasor[-2 * tail:-tail]) - final) / abs(final)
+    if drift > 0.25 * tolerance_pct:
+        raise MeasureError(f"{path}: the output still drifts by {drift:.3g} % over the last "
+                           f"{2e9 * TAIL:g} ns, so the record has not settled")
+
+    # Read on 10-period means (4.1 ns), the model bench's own windows. Single
+    # periods jitter by 0.01 to 0.02 % at ss_3v0_m20.
+    kernel = np.ones(SMOOTH_PERIODS) / SMOOTH_PERIODS
+    smooth = np.convolve(phasor, kernel, mode="valid")
+    error = 100.0 * np.abs(smooth - final) / abs(final)
+    firsts = start + period * np.arange(smooth.size)
+    ends = firsts + SMOOTH_PERIODS * period
+    late = firsts >= start + read_at
     outside = np.flatnonzero(error > tolerance_pct)
     settle = ends[outside[-1]] - start if outside.size else 0.0
-    if outside.size and outside[-1] >= after - 2 * FINAL_PERIODS:
-        raise MeasureError(f"{path}: the output moves by {error[outside[-1]]:.3g} % in the last "
-                           f"{2 * FINAL_PERIODS} periods, so the record has not settled")
-    drift = 100.0 * abs(np.mean(phasor[-2 * FINAL_PERIODS:-FINAL_PERIODS]) - final) / abs(final)
+    if outside.size and ends[outside[-1]] > time[-1] - 2 * TAIL:
+        raise MeasureError(f"{path}: the output leaves the {tolerance_pct:g} % band in the last "
+                           f"{2e9 * TAIL:g} ns, so the record has not settled")
     figures = {
         "settle_error_pct": float(np.max(error[late])),
         "settle_ns": 1e9 * settle,

@@ -48,22 +48,34 @@ def record(path, tau, error, dip_mv=0.0, dip_tau=20e-9, span=48e-9, seed=3, phas
     return path
 
 
+WINDOW = 10 / FREQUENCY
+
+
+def window_mean(tau, first):
+    """Mean of exp(-t/tau) over the 10-period window that starts at first."""
+    return tau / WINDOW * (math.exp(-first / tau) - math.exp(-(first + WINDOW) / tau))
+
+
 def expected_settle(tau, error, tolerance_pct=0.02):
-    return tau * math.log(100.0 * error / tolerance_pct)
+    """End of the last 10-period window whose mean error exceeds the band."""
+    first = tau * math.log(100.0 * error * window_mean(tau, 0.0) / tolerance_pct)
+    return first + WINDOW
 
 
 def test_settling_time_of_a_known_exponential(tmp_path):
     figures = settling.measure(record(tmp_path / "a.raw", tau=2e-9, error=0.012))
     assert figures["settle_ns"] == pytest.approx(1e9 * expected_settle(2e-9, 0.012), abs=0.5)
-    # the first whole period that begins 6 ns or more after the step
-    centre = (math.ceil(6e-9 * FREQUENCY) + 0.5) / FREQUENCY
-    assert figures["settle_error_pct"] == pytest.approx(1.2 * math.exp(-centre / 2e-9), rel=0.05)
+    # the first 10-period window that begins 6 ns or more after the step
+    first = math.ceil(6e-9 * FREQUENCY) / FREQUENCY
+    assert figures["settle_error_pct"] == pytest.approx(1.2 * window_mean(2e-9, first), rel=0.05)
 
 
 def test_slow_and_fast_settling_in_both_orders(tmp_path):
     slow = settling.measure(record(tmp_path / "slow.raw", tau=4e-9, error=0.012))
     fast = settling.measure(record(tmp_path / "fast.raw", tau=1e-9, error=0.012))
-    assert slow["settle_ns"] > 3 * fast["settle_ns"]
+    assert slow["settle_ns"] == pytest.approx(1e9 * expected_settle(4e-9, 0.012), abs=0.5)
+    assert fast["settle_ns"] == pytest.approx(1e9 * expected_settle(1e-9, 0.012), abs=0.5)
+    assert slow["settle_ns"] > 2 * fast["settle_ns"]
     assert slow["settle_error_pct"] > 10 * fast["settle_error_pct"]
 
 
@@ -86,6 +98,12 @@ def test_bias_excursion_is_signed_and_ripple_free(tmp_path):
 def test_record_that_has_not_settled_fails(tmp_path):
     with pytest.raises(MeasureError, match="not settled"):
         settling.measure(record(tmp_path / "slow.raw", tau=30e-9, error=0.012))
+
+
+def test_small_slow_tail_is_refused(tmp_path):
+    # 0.1 % with 55 ns: within the band at the end, but still drifting
+    with pytest.raises(MeasureError, match="still drifts"):
+        settling.measure(record(tmp_path / "tail.raw", tau=55e-9, error=0.001))
 
 
 def test_command_prints_figures(tmp_path):
