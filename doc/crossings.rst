@@ -61,12 +61,13 @@ PAE is least; and fast and cold with high passives. Their corners live in
 2 Whole circuit at the crossings
 ================================
 
-The table below comes from ``make crossings`` on 2026-12-21 (the tone, twotone,
-compression, sp and quiescent benches on the extracted power stage, with the common-gate
-metal 1 on opposite finger halves, and the extracted cascode buffer; trim codes main 8 and
-aux 10). Every binding row holds at every crossing. The least margins are IMD3 at
-ss_3v6_85_rlo_d162 (8.4 dB) and mu, whose minimum at 10 GHz is set by the nearly lossless
-output network and not by loop gain.
+The table below comes from ``make crossings`` on 2026-12-21 after the gate bias feeds were
+rebuilt (the main gate fed through the input transformer, buffered gate biases, the cascode
+buffer at 60 uA with a 160 uA load; tone, twotone, compression, sp and quiescent benches on
+the extracted power stage and cascode buffer; trim codes main 8 and aux 10). Every binding
+row holds at every crossing, and so do the floors set for that work (S21 17 dB, OP1dB
+12.5 dBm, PAE 22 %, IMD3 -36 dBc, S11 -10.5 dB, mu above 1). The least margins to those
+floors are IMD3 at ss_3v6_85_rlo_d162 (1.6 dB) and OP1dB at ss_3v0_85_rlo (0.55 dB).
 
 .. list-table:: extracted core, make crossings
    :header-rows: 1
@@ -81,75 +82,80 @@ output network and not by loop gain.
      - PAE (%)
      - quiescent (mW)
    * - ff_3v0_85
-     - -41.4
-     - 1.05
-     - 20.0
-     - -16.7
+     - -40.2
+     - 1.04
+     - 20.2
+     - -15.6
      - 1.014
-     - 14.1
-     - 34.7
-     - 33.0
+     - 13.4
+     - 30.8
+     - 36.4
    * - ss_3v0_m20_rlo
-     - -41.8
+     - -40.1
      - 1.04
-     - 21.6
-     - -20.1
+     - 21.4
+     - -20.3
      - 1.018
-     - 14.4
-     - 37.9
-     - 30.9
-   * - ss_3v0_85_rlo
-     - -39.0
-     - 1.04
-     - 19.3
-     - -20.8
-     - 1.018
-     - 13.6
-     - 33.3
-     - 31.9
-   * - ss_3v6_85_rlo_d162
-     - -38.4
-     - 1.05
-     - 19.5
-     - -20.9
-     - 1.018
-     - 15.1
+     - 14.0
      - 34.8
-     - 36.7
-   * - ss_3v6_85_rlo_d198
-     - -39.3
+     - 32.9
+   * - ss_3v0_85_rlo
+     - -38.1
      - 1.04
-     - 20.1
-     - -21.2
+     - 19.2
+     - -19.4
      - 1.018
-     - 15.4
-     - 35.2
-     - 41.1
-   * - ff_3v6_m20_rhi
-     - -40.7
+     - 13.1
+     - 29.6
+     - 34.3
+   * - ss_3v6_85_rlo_d162
+     - -37.6
      - 1.04
-     - 25.8
+     - 19.4
+     - -19.5
+     - 1.018
+     - 14.5
+     - 31.3
+     - 39.4
+   * - ss_3v6_85_rlo_d198
+     - -38.4
+     - 1.04
+     - 20.2
+     - -20.3
+     - 1.018
+     - 14.8
+     - 31.3
+     - 44.7
+   * - ff_3v6_m20_rhi
+     - -38.6
+     - 1.03
+     - 26.2
      - -21.8
      - 1.010
-     - 16.2
-     - 38.4
-     - 43.0
+     - 15.5
+     - 34.3
+     - 47.3
 
 The device voltages that the compression bench prints at the 1 dB point stay inside the
-kit's ratings at every crossing: the CS drain (node s) at least 0.32 V, the driver drain at
-most 1.69 V (ss_3v6_85_rlo_d198) and the common-gate gate-drain voltage at most 4.11 V.
+kit's ratings at every crossing: the CS drain (node s) at least 0.43 V, the driver drain at
+most 1.66 V (ss_3v6_85_rlo_d198) and the common-gate gate-drain voltage at most 3.86 V.
 
-Before the core was drawn, the same benches on the schematic (main section at 21 uA/um,
-the transformers tuned for the schematic) gave OP1dB of 13.2 to 16.3 dBm, PAE of 30.3 to
-39.0 % and S11 of -12.8 dB or better over the four corners and these six crossings, which
-met the margins set for drawing (11.8 dBm, 20 % and -10.5 dB).
+Before the gate bias feeds were rebuilt, the same run on the landed design gave IMD3 of
+-41.8 to -38.4 dBc, S21 of 19.3 to 25.8 dB and OP1dB of 13.6 to 16.2 dBm over these
+crossings. The new feeds give up 0.8 to 2.1 dB of IMD3 and 0.4 to 0.7 dB of OP1dB there.
+No run has isolated the cause of the IMD3 change. A likely one is that the main gate now
+sees a low impedance through the envelope band, so the baseband voltage that the old 5 kohm
+feed let build up at the gate no longer takes part in the cancellation; a twotone run with a
+resistor of the old feed's impedance put back in series with the cold end would decide it.
 
 3 Blocks at the crossings
 =========================
 
-The bias and buffer benches run on the schematic, because their headroom figures probe
-devices (``make crossings``, second step, 30 fixed-seed samples for the bias block, whose
-sigma row asks for them). Every block keeps working at every crossing.
+The bias, buffer and loop benches run on the schematic, because their headroom figures probe
+devices (``make crossings``, second step, 30 fixed-seed samples for the bias block with its
+gate bias buffers, whose sigma row asks for them). The cascode buffer bench carries the
+bias block's 160 uA load on casg and its 60 uA feed. Every block keeps working at every
+crossing, and each gate bias buffer keeps more than 81 degrees of phase margin.
 
 .. list-table:: schematic, make crossings
    :header-rows: 1
@@ -162,54 +168,68 @@ sigma row asks for them). Every block keeps working at every crossing.
      - casg at 80 MHz (ohm)
      - vb_aux sigma (mV)
      - vb_main sigma (mV)
+     - main buffer margin (deg)
+     - aux buffer margin (deg)
    * - ff_3v0_85
-     - 1.709
-     - 1.13
-     - 0.73
-     - 0.23
-     - 22.3
-     - 3.3
-     - 5.6
-   * - ss_3v0_m20_rlo
-     - 1.999
-     - 0.88
+     - 1.775
+     - 0.96
+     - 0.52
      - 0.29
-     - 0.38
-     - 25.0
-     - 3.5
-     - 6.1
+     - 22.3
+     - 4.1
+     - 5.9
+     - 82.3
+     - 81.5
+   * - ss_3v0_m20_rlo
+     - 2.047
+     - 0.75
+     - 0.14
+     - 0.42
+     - 25.1
+     - 4.2
+     - 6.3
+     - 82.7
+     - 82.2
    * - ss_3v0_85_rlo
-     - 1.898
-     - 0.94
-     - 0.44
-     - 0.26
+     - 1.963
+     - 0.77
+     - 0.23
+     - 0.31
      - 25.1
-     - 3.5
-     - 6.0
+     - 4.2
+     - 6.3
+     - 82.4
+     - 81.9
    * - ss_3v6_85_rlo_d162
-     - 1.931
-     - 1.51
-     - 1.01
-     - 0.30
-     - 25.1
-     - 3.5
-     - 6.0
+     - 2.007
+     - 1.33
+     - 0.79
+     - 0.37
+     - 25.2
+     - 4.2
+     - 6.3
+     - 82.4
+     - 81.9
    * - ss_3v6_85_rlo_d198
-     - 1.931
-     - 1.51
-     - 1.01
-     - 0.30
-     - 25.1
-     - 3.5
-     - 6.0
+     - 2.007
+     - 1.33
+     - 0.79
+     - 0.37
+     - 25.2
+     - 4.2
+     - 6.3
+     - 81.9
+     - 81.1
    * - ff_3v6_m20_rhi
-     - 1.835
-     - 1.59
-     - 1.16
-     - 0.40
+     - 1.895
+     - 1.51
+     - 1.00
+     - 0.45
      - 20.0
-     - 3.4
-     - 5.5
+     - 4.1
+     - 5.7
+     - 82.6
+     - 81.7
 
 4 Trim over corners
 ===================

@@ -252,7 +252,7 @@ and held at every corner; it is written to ``benches/trim.inc``.
 
 The main code is chosen for a stage current near 7.2 mA, and the aux code for the least
 worse-product IMD3. The table below gives that search on the extracted core (``make trim``,
-2026-12-21).
+2026-12-21, after the gate bias feeds were rebuilt).
 
 .. list-table::
    :header-rows: 1
@@ -262,74 +262,71 @@ worse-product IMD3. The table below gives that search on the extracted core (``m
      - IMD3 lower against aux code, main 8 (dBc)
      - IMD3 upper against aux code, main 8 (dBc)
    * - 0
-     - 3.50
-     - -38.99
-     - -38.47
+     - 3.66
+     - -37.88
+     - -37.79
    * - 1
-     - 3.85
-     - -39.50
-     - -38.96
+     - 4.02
+     - -38.21
+     - -38.12
    * - 2
-     - 4.23
-     - -40.01
-     - -39.44
+     - 4.41
+     - -38.56
+     - -38.47
    * - 3
-     - 4.63
-     - -40.57
-     - -39.94
+     - 4.83
+     - -38.94
+     - -38.82
    * - 4
-     - 5.07
-     - -41.14
-     - -40.44
+     - 5.27
+     - -39.31
+     - -39.20
    * - 5
-     - 5.53
-     - -41.67
-     - -40.93
+     - 5.74
+     - -39.68
+     - -39.56
    * - 6
-     - 6.01
-     - -42.16
-     - -41.35
+     - 6.24
+     - -40.05
+     - -39.91
    * - 7
-     - 6.53
-     - -42.54
-     - -41.71
+     - 6.77
+     - -40.36
+     - -40.19
    * - 8
-     - 7.07 (held)
-     - -42.87
-     - -41.95
+     - 7.32 (held)
+     - -40.61
+     - -40.43
    * - 9
-     - 7.63
-     - -42.94
-     - -42.11
+     - 7.89
+     - -40.76
+     - -40.60
    * - 10
-     - 8.22
-     - -42.97
-     - -42.17 (held)
+     - 8.49
+     - -40.81
+     - -40.66 (held)
    * - 11
-     - 8.84
-     - -42.80
-     - -42.08
+     - 9.11
+     - -40.76
+     - -40.61
    * - 12
-     - 9.48
-     - -42.49
-     - -41.83
+     - 9.76
+     - -40.60
+     - -40.43
    * - 13
-     - 10.14
-     - -42.04
-     - -41.44
+     - 10.43
+     - -40.29
+     - -40.13
    * - 14
-     - 10.82
-     - -41.41
-     - -40.90
+     - 11.13
+     - -39.92
+     - -39.76
    * - 15
-     - 11.53
-     - -40.68
-     - -40.27
+     - 11.84
+     - -39.45
+     - -39.28
 
-``make trim-corners`` found the best aux code within one step of the held code at eight of
-ten corners and crossings, and two steps lower at ff_3v6_m20 and ff_3v6_m20_rhi, where the
-held code costs 0.29 dB. That run was made on the power stage as first drawn and was not
-repeated after the common-gate metal changed.
+@TRIMCORNERS@
 
 6 Behavioural model
 ===================
@@ -449,14 +446,19 @@ margin. The fit residual of every sample stays at or below 0.31 % (own row model
 
    Figure 6. Model IMD3 of the 30 mismatch samples at tt_3v3_27 and ss_3v0_85.
 
-8 Stability
-===========
+8 Stability and settling
+========================
 
 Mu stays above 1 from 0.1 to 10 GHz at every corner and crossing. Its least value, 1.010
 (ss_3v0_m20 and ss_3v0_85), falls at the top of the sweep, where the nearly lossless output
-network makes mu about 1/|S22|, not where the stage has loop gain. The cascode buffer holds casg at 20 to
-25 ohm at 80 MHz (own row casg_zout, 30 ohm max), and the bias block needs no start-up
-circuit because iref drives its PTAT diode directly.
+network makes mu about 1/|S22|, not where the stage has loop gain. The cascode buffer holds
+casg at 20 to 25 ohm at 80 MHz (own row casg_zout, 30 ohm max). Each gate bias buffer keeps
+80 to 84 degrees of phase margin into its load at the four corners and more than 81 degrees
+at the six crossings (own rows vbuf_margin_main and vbuf_margin_aux, 45 degrees min, from
+the vbuf_loop bench). The bias block needs no start-up circuit, because iref drives its PTAT
+diode directly and every buffer takes its current from iref.
+
+@SETTLE@
 
 9 Layout
 ========

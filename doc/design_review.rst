@@ -478,3 +478,162 @@ work are listed first.
      - The bias now settles (D1 to D5). The identification itself is rebuilt in later
        work, which prints the worst step's settling.
      - settling bench; model bench in make signoff
+
+6.1 Cause and fix
+-----------------
+
+Each step below names the runs behind it. The scratch runs were made on copies of the
+design with one element changed, at ff_3v6_m20, with the settling bench as it then stood
+(40 ns after the step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - action
+     - test or run
+   * - D1
+     - Which node is slow. Under drive the kit's BSIM4 model draws a mean gate current: a
+       lone 320 um main section at 0.35 V swing drew 63, 149, 256 and 329 nA at time
+       steps of 5, 2, 1 and 0.5 ps (ff, -20 C), so at least part of it is the model's
+       charge bookkeeping. It flowed through the 5 kohm feeds and into the trim trees
+       (about 20 kohm against 5.8 pF).
+     - high
+     - Located by runs: vb_main and vb_aux held by ideal 1 nF left 0.42 % at 6 ns
+       (landed 0.39 %), casg held by 2 nF 0.37 %, 500 ohm feeds 0.23 % (vb then drifted),
+       500 ohm feeds with both held 0.026 % at 3 dB less gain.
+     - scratch settling runs; failure note on the gate bias
+   * - D2
+     - A gate feed fast enough through a resistor loads the gate tank: 500 ohm feeds cost
+       3 dB of S21 at ss_3v0_85 (20.5 to 17.5 dB).
+     - high
+     - The main gate takes its bias through the input transformer's secondary, whose cold
+       end is a 10 pF RF return fed through 150 ohm from a buffer (ustpa_vbuf). The aux
+       gate is fed through 1.15 kohm from a second buffer. Each buffer is a native-pair
+       error amplifier with a native follower, 10 pF on its output and a 5 pF dominant
+       pole.
+     - settling bench, make memory (section 6.3)
+   * - D3
+     - With 1 pF of aux coupling the aux gate swung 0.78 of the main gate (1.075 before),
+       and the trim's 16 aux codes spanned only 1.8 dB of IMD3 (-37.2 to -39.0 dBc).
+     - high
+     - Aux coupling back to 4 pF. The trim's aux codes now span 2.9 dB.
+     - make trim (2026-12-21)
+   * - D4
+     - The buffers are feedback amplifiers driving RF returns.
+     - medium
+     - Own rows vbuf_margin_main and vbuf_margin_aux, 45 degrees min, from vbuf_loop, which
+       breaks each loop at its sense pin with the RF level's loads in place.
+     - vbuf_loop at the four corners and six crossings (section 6.4)
+   * - D5
+     - casg kept drifting after the step (0.5 to 1.9 mV, about 50 ns, the buffer's 80 uA
+       follower against 88 pF). Doubling the cascode buffer's current left 20 mV of stack
+       headroom at ss_3v0_m20. A 320 uA sink on casg alone lowered casg by 80 to 95 mV
+       and took OP1dB at ss, 3.0 V, 85 C, low passives to 11.8 dBm.
+     - high
+     - The bias block feeds the cascode buffer 60 uA (was 40 uA), which raises casg by 90
+       to 120 mV, and sinks 160 uA from casg through a cascoded mirror, so the follower
+       runs at 280 uA. casg ends 48 to 66 mV above its earlier level, with 0.14 V of stack
+       headroom at ss_3v0_m20.
+     - casbuf_dc and bias_dc at the corners and crossings, settling bench
+   * - D6
+     - A 620 ohm aux feed (2.7 ns) took 1 dB of drive gain at ss, 3.0 V, 85 C, low
+       passives, and OP1dB there to 12.50 dBm, the floor set for this work.
+     - medium
+     - The aux feed stays at 1.15 kohm (5 ns with the 4 pF); its share of the settling is
+       small against casg's.
+     - compression at ss_3v0_85_rlo: 13.05 dBm with 1.15 kohm
+   * - D7
+     - bias_aux_sigma moved from 3.4 to 4.5 mV when the buffer feeds were added in the
+       middle of the bias block, and missed 5 mV at the six crossings (5.02 to 5.15 mV).
+       The trim tree's own output gave 3.44 and 4.42 mV over the two sets of 30 draws,
+       because ngspice hands out the draws in device order, so a 30-sample sigma is only
+       good to about that spread.
+     - medium
+     - The feeds sit at the end of the block, so the earlier draws stay with their devices,
+       and the buffer's pair and load grew (W 40, L 4 and W 40, L 2) for 1.26 mV of
+       buffer offset sigma.
+     - bias_dc with 30 samples (section 6.4)
+
+6.2 Review of the new bias network
+----------------------------------
+
+The first cut of the new network (aux feed 1.15 kohm, no casg sink, buffer pair W 20, L 2 and
+loads W 20, L 1, settling bench at 40 ns after the step) was reviewed by a reviewer who had no
+part in it, from the requirements, the plan and the netlists, with runs of its own on a copy
+of the design. Three findings were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - S1
+     - casg was still rising at the end of the 40 ns record, and the bench took its final
+       value from the last 5 periods and judged the tail over 2 ns. The same deck with a
+       240 ns record read 0.125 % at ss_3v0_m20 (0.069 % at 40 ns) and 0.075 % at
+       ff_3v6_m20 (0.037 %), so ss_3v0_m20 missed the 0.1 % bar. The model's own 9-step
+       sweep at ff_3v6_m20 differed by at most 0.049 % between 10 and 40 ns steps.
+     - high
+     - D5 (casg settles faster). The bench records 88 ns after the step, takes the final
+       value from the last 10 ns, refuses a record whose previous 10 ns differ from it by
+       more than 0.005 %, and reads 10-period means, because single periods jitter by
+       0.01 to 0.02 %.
+     - settling bench (section 6.3); test_settling (a 0.1 % tail with 55 ns is refused)
+   * - S2
+     - The buffers' offset moved with PVT (-5.0 to +2.3 mV on aux and -5.2 to +2.0 mV on
+       main, taken from the tt trim point) because the two load drains sat 0.37 V apart.
+     - low
+     - Loads at L 2 (W 40), pair at W 40, L 4: at code 8 the offset now spans -1.1 to
+       +2.0 mV on aux and -2.1 to +1.3 mV on main over the four corners. The drains are not
+       equalised; the spread is held by the trim's flat optimum.
+     - bias_dc at the four corners, buffer output against input
+   * - S3
+     - The loop bench's aux load (2.3 kohm into 1.2 pF to ground) did not match the RF
+       level (1.15 kohm into 4 pF to the main gate). A whole-amplifier deck broken at each
+       sense pin gave 84.6 to 86.9 degrees against 85.4 to 87.3 from the bench.
+     - low
+     - The bench now carries the RF level's values.
+     - vbuf_loop
+
+The reviewer also worked these cases and found them sound, on the first cut: the gates and
+buffers themselves settle after the step (g_main 0.04 to 0.05 mV, g_aux 0.08 to 0.14 mV);
+S21 of 19.2 dB or more, mu of 1.010 or more and S11 of -12.7 dB or better at the four
+corners and six crossings; buffer start-up from supply ramps of 100 ns and 2 us at
+ss_3v0_m20 and ff_3v6_m20, and with vdd_pa 2 us ahead of vdd_drv, monotonic with no
+overshoot; and at least 157 mV of saturation margin in every buffer device at codes 0 and 15
+for each section at ss_3v0_m20, ss_3v0_85, ff_3v6_m20, ff_3v0_85 and tt_3v3_27. From .noise
+at tt_3v3_27 (an estimate, 1 kHz to 1 GHz) the buffers raise the noise on g_main from 97 to
+153 uV rms and on g_aux from 69 to 151 uV rms, about -61 dBc of integrated AM at the output
+and -145 dBc/Hz at 10 MHz offset. IMD3, the identification sweep at ss_3v0_m20 and PAE at
+3.6 V were not run in the review.
+
+6.3 Settling and tone spacing
+-----------------------------
+
+``make memory`` on 2026-12-21 (extracted core, trim codes main 8 and aux 10) gave an output
+error from 6 ns after the step of 0.032 % at tt_3v3_27, 0.045 % at ss_3v0_m20 and 0.017 % at
+ff_3v6_m20 (bar 0.1 %, aim 0.02 %), settling to 0.02 % within 14.8, 23.0 and 9.4 ns. casg
+moved by 0.47, 0.90 and 0.37 mV, vb_main and vb_aux by 0.03 mV or less, and the gates by
+0.13 mV or less. The worse two-tone product at 80 and 20 MHz spacing agreed within 0.22 dB at
+all three corners (-40.60 and -40.58 dBc at tt_3v3_27, -41.53 and -41.61 dBc at ss_3v0_m20,
+-38.51 and -38.73 dBc at ff_3v6_m20). The aim of 0.02 % is missed at tt_3v3_27 and
+ss_3v0_m20, where casg's remaining drift sets the error.
+
+6.4 Floors, crossings and trim
+------------------------------
+
+``make crossings`` on 2026-12-21 held every floor set for this work at the six crossings:
+IMD3 -37.6 dBc or better (ss_3v6_85_rlo_d162), S21 19.2 dB or more, OP1dB 13.05 dBm or more
+and PAE 29.6 % or more (ss_3v0_85_rlo), S11 -15.6 dB or better and mu 1.010 or more. vb_aux
+sigma over 30 seeds with the buffers in place stayed at 4.1 to 4.2 mV (5 mV max), and each
+buffer kept more than 81 degrees of phase margin. ``make trim`` kept codes main 8 and aux 10
+(stage current 7.32 mA, worse product -40.66 dBc). The signed corners are in the sign-off
+run of the README.

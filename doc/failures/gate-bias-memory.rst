@@ -22,16 +22,19 @@ feeds with both held gave 0.026 %, at 3 dB less gain.
 Fix: the main gate takes its bias through the input transformer's secondary, whose cold end
 is a 10 pF RF return fed through 150 ohm from a buffer (ustpa_vbuf, native-pair error
 amplifier and native follower). The aux gate keeps 4 pF of coupling and is fed through
-620 ohm from a second buffer. A first cut with 1 pF of aux coupling left the aux gate at
+1.15 kohm from a second buffer. A first cut with 1 pF of aux coupling left the aux gate at
 0.78 of the main gate's swing and flattened the aux code's effect on IMD3 to 1.8 dB over
-all 16 codes, so the coupling went back to 4 pF.
+all 16 codes, so the coupling went back to 4 pF. A 620 ohm aux feed settled faster but took
+1 dB of drive gain at ss, 3.0 V, 85 C with low passives.
 
 That left casg. With a 48 ns record the settling bench read 0.037 % at ff_3v6_m20 and
 0.069 % at ss_3v0_m20, but casg was still rising at the end of it (the cascode buffer's
 follower, 80 uA against 88 pF), and the same deck with a 240 ns record read 0.075 % and
 0.125 %, so ss_3v0_m20 missed the 0.1 % bar. The bench had taken its final value from the
 last 5 periods and judged the tail over 2 ns. Doubling the buffer's own current left 20 mV
-of stack headroom at ss_3v0_m20, so the bias block now pulls 320 uA out of casg through a
-cascoded sink, which runs the follower at five times its current and lowers casg by 80 to
-95 mV. The bench now records 88 ns after the step, takes the final value from the last 10 ns
+of stack headroom at ss_3v0_m20, and a 320 uA sink on casg alone lowered casg by 80 to
+95 mV and took OP1dB at ss, 3.0 V, 85 C with low passives to 11.8 dBm. The bias block now
+feeds the buffer 60 uA instead of 40 uA, which raises casg, and pulls 160 uA out of casg
+through a cascoded sink, so the follower runs at 280 uA and casg ends 48 to 66 mV above its
+earlier level. The bench now records 88 ns after the step, takes the final value from the last 10 ns
 and refuses a record whose previous 10 ns differ from it by more than 0.005 %.
