@@ -238,10 +238,8 @@ One pair of codes is chosen at tt_3v3_27 and held at every corner. ``make trim-c
 sweeps the aux code four steps either side of the held code at each signed corner and
 crossing, with the tone levels set once from the small-signal gain at the held code, and
 prints the best code and the IMD3 at both. The table below comes from that run on
-2026-12-20 (extracted core, one two-tone record a code), on the power stage as first drawn,
-with full metal 1 on the common-gate fingers. It was not run again after the common-gate
-metal changed. On the changed core ``make trim`` at tt_3v3_27 chose the same codes, and the
-twotone bench at the four corners gave the worse product 0.2 to 2.9 dB better than before.
+2026-12-21 (extracted core, one two-tone record a code), after the gate bias feeds were
+rebuilt.
 
 .. list-table:: extracted core, make trim-corners, held aux code 10
    :header-rows: 1
@@ -253,55 +251,57 @@ twotone bench at the four corners gave the worse product 0.2 to 2.9 dB better th
      - cost of the held code (dB)
    * - tt_3v3_27
      - 10
-     - -41.85
-     - -41.85
-     - 0
+     - -40.84
+     - -40.84
+     - 0.00
    * - ss_3v0_m20
-     - 9
-     - -40.34
-     - -40.42
-     - 0.08
-   * - ss_3v0_85
      - 10
-     - -39.82
-     - -39.82
-     - 0
+     - -41.65
+     - -41.65
+     - 0.00
+   * - ss_3v0_85
+     - 12
+     - -39.30
+     - -39.42
+     - 0.11
    * - ff_3v6_m20
      - 8
-     - -40.67
-     - -40.96
-     - 0.29
+     - -38.85
+     - -39.05
+     - 0.20
    * - ff_3v0_85
-     - 10
-     - -41.50
-     - -41.50
-     - 0
+     - 11
+     - -40.44
+     - -40.45
+     - 0.01
    * - ss_3v0_m20_rlo
      - 10
-     - -42.03
-     - -42.03
-     - 0
+     - -40.28
+     - -40.28
+     - 0.00
    * - ss_3v0_85_rlo
-     - 11
-     - -40.01
-     - -40.09
-     - 0.07
+     - 12
+     - -38.43
+     - -38.52
+     - 0.09
    * - ss_3v6_85_rlo_d162
-     - 11
-     - -39.97
-     - -40.04
-     - 0.06
+     - 12
+     - -38.00
+     - -38.09
+     - 0.09
    * - ss_3v6_85_rlo_d198
      - 11
-     - -40.75
-     - -40.78
-     - 0.03
+     - -38.81
+     - -38.86
+     - 0.05
    * - ff_3v6_m20_rhi
      - 8
-     - -38.48
-     - -38.76
-     - 0.28
+     - -38.96
+     - -39.20
+     - 0.24
 
-The best code lies within one step of the held code everywhere but at fast, cold, high
-supply (ff_3v6_m20 and ff_3v6_m20_rhi), where it is two steps lower. The IMD3 against code is flat near its best, so the
-held code costs at most 0.3 dB, against more than 8 dB of margin to the row.
+The best code lies within one step of the held code at five of the ten corners and
+crossings. It is two steps higher at ss_3v0_85, ss_3v0_85_rlo and ss_3v6_85_rlo_d162 and two
+steps lower at ff_3v6_m20 and ff_3v6_m20_rhi, so the trim's aim of one step is missed at
+those five. The IMD3 against code is flat near its best, and
+the held code costs at most 0.24 dB, against at least 8 dB of margin to the row.

@@ -122,14 +122,11 @@ main 8 and aux 10, chosen at tt_3v3_27, at every corner.
 4 Electrical characteristics
 ============================
 
-The figures below come from ``make signoff`` on 2026-12-21, with the power
-stage and the cascode buffer simulated from their extracted netlists (Magic, capacitance
-only) and the rest from schematics. The sign-off table labels these rows "on the schematic"
-because part of the circuit is still schematic. Rows marked model come from the behavioural
-model identified on the same circuit at the same corner. In that run, loaded by ``make
-mismatch-corners`` at the same time, the compression benches, the reference two-tone and the
-tone bench at ff_3v6_m20 ran out of time; they were run again alone by ``signoff sim`` for
-these tables and curves.
+The figures below come from ``.ci/run`` (``make check``) in a fresh clone on 2026-12-21, with
+the power stage and the cascode buffer simulated from their extracted netlists (Magic,
+capacitance only) and the rest from schematics. The sign-off table labels these rows "on the
+schematic" because part of the circuit is still schematic. Rows marked model come from the
+behavioural model identified on the same circuit at the same corner.
 
 The electrical characteristics at the four signed corners are listed below.
 
@@ -144,86 +141,86 @@ The electrical characteristics at the four signed corners are listed below.
      - ff_3v6_m20
    * - IMD3 at 1 dBm per tone, worse product (dBc)
      - -30 max
-     - -42.2
-     - -43.2
-     - -40.3
-     - -40.7
+     - -40.6
+     - -41.5
+     - -39.0
+     - -38.5
    * - output power per tone (dBm)
      - 1.0 to 1.1
-     - 1.05
-     - 1.05
-     - 1.05
      - 1.04
+     - 1.04
+     - 1.04
+     - 1.03
    * - S21 at 2.44 GHz (dB)
      - 13 min
-     - 22.1
-     - 22.8
+     - 22.2
+     - 22.6
      - 20.4
-     - 24.7
+     - 25.0
    * - transient gain, -20 dBm tone (dB)
      - 13 min
-     - 22.0
-     - 22.7
-     - 20.4
-     - 24.5
+     - 22.1
+     - 22.4
+     - 20.2
+     - 24.8
    * - OP1dB (dBm)
      - 11 min
-     - 15.4
-     - 14.6
-     - 13.8
-     - 16.0
+     - 14.9
+     - 14.3
+     - 13.5
+     - 15.1
    * - PAE at OP1dB, both supplies (%)
      - 18 min
-     - 38.5
-     - 37.5
+     - 35.1
+     - 35.2
+     - 30.5
      - 33.0
-     - 38.3
    * - S11, 2.40 to 2.4835 GHz (dB)
      - -9 max
-     - -21.7
-     - -15.4
-     - -13.0
-     - -14.2
+     - -19.9
+     - -15.1
+     - -12.7
+     - -15.2
    * - mu, 0.1 to 10 GHz
      - above 1
-     - 1.013
+     - 1.014
      - 1.010
      - 1.010
      - 1.019
    * - quiescent power, both supplies (mW)
      - 70 max (tt)
-     - 36.4
+     - 39.6
      -
      -
      -
    * - IMD3 on the model (dBc, model)
      - -30 max
-     - -43.9
-     - -45.2
      - -40.7
-     - -43.2
+     - -41.4
+     - -39.1
+     - -39.0
    * - model against transistors (dB, model)
      - 2 max
-     - 1.66
-     - 2.05
-     - 0.39
-     - 2.55
+     - 0.19
+     - 0.08
+     - 0.15
+     - 0.52
    * - EVM, 64-QAM OFDM at 0 dBm (%, model, stretch)
      - 7.94 max
-     - 0.72
-     - 0.62
-     - 1.02
-     - 0.75
+     - 1.00
+     - 0.93
+     - 1.20
+     - 1.20
    * - MGTR improvement over one bias (dB, stretch)
      - 6 min (tt)
-     - 2.06
+     - 0.29
      -
      -
      -
 
 The curves of Figure 1 come from the compression bench's eight-step ramp at each corner,
-and those of Figure 2 from the sp bench. The output 1 dB compression point lies 2.8 to
-5.0 dB above the specification's 11 dBm.
+and those of Figure 2 from the sp bench. The output 1 dB compression point lies 2.5 to
+4.1 dB above the specification's 11 dBm.
 
 .. figure:: datasheet_compression.png
 
@@ -326,7 +323,9 @@ worse-product IMD3. The table below gives that search on the extracted core (``m
      - -39.45
      - -39.28
 
-@TRIMCORNERS@
+``make trim-corners`` (2026-12-21) found the best aux code within one step of the held code at
+five of ten corners and crossings, two steps higher at slow and hot and two steps lower at
+fast and cold. The held code costs at most 0.24 dB (ff_3v6_m20_rhi).
 
 6 Behavioural model
 ===================
@@ -343,7 +342,7 @@ apart. Its own IMD3 is read at 1.05 dBm per tone, and the comparison with the tr
 at the output level that their level loop reached.
 
 The table below compares the model with the transistors' two-tone at each corner (model
-bench, ``make signoff``). The input block's own IMD3 shows the driver's share.
+bench, ``.ci/run`` on 2026-12-21). The input block's own IMD3 shows the driver's share.
 
 .. list-table::
    :header-rows: 1
@@ -355,39 +354,40 @@ bench, ``make signoff``). The input block's own IMD3 shows the driver's share.
      - input block IMD3 (dBc)
      - fit residual (%)
    * - tt_3v3_27
-     - -43.9
-     - -43.0, -42.2
-     - 1.66
-     - -46.6
-     - 0.10
-   * - ss_3v0_m20
-     - -45.2
-     - -44.3, -43.2
-     - 2.05
-     - -45.7
-     - 0.12
-   * - ss_3v0_85
      - -40.7
-     - -40.3, -40.3
-     - 0.39
-     - -45.8
-     - 0.12
-   * - ff_3v6_m20
-     - -43.2
-     - -41.6, -40.7
-     - 2.55
-     - -49.6
+     - -40.7, -40.6
+     - 0.13
+     - -46.4
      - 0.14
+   * - ss_3v0_m20
+     - -41.4
+     - -41.7, -41.5
+     - 0.08
+     - -45.1
+     - 0.20
+   * - ss_3v0_85
+     - -39.1
+     - -39.0, -39.6
+     - 0.15
+     - -45.5
+     - 0.20
+   * - ff_3v6_m20
+     - -39.0
+     - -39.3, -38.5
+     - 0.52
+     - -49.4
+     - 0.10
 
-The model follows the transistors within 2 dB at tt_3v3_27 and ss_3v0_85 and misses the
-specification's 2 dB at ss_3v0_m20 and ff_3v6_m20, where it reads the IMD3 low. The model
-is memoryless, and the two-tone meets memory at its 80 MHz beat (the gate feeds and the
-common gate's drain-to-source coupling) that stepped single-tone sweeps do not show.
+The model follows the transistors within 0.52 dB at every corner, against the
+specification's 2 dB. Before the main gate took its bias through the input transformer and
+the gate biases were buffered, the stage's bias drifted for tens of nanoseconds after a
+change of drive, and the same bench missed 2 dB at ss_3v0_m20 (2.05 dB) and ff_3v6_m20
+(2.55 dB).
 
 At tt_3v3_27 the bench also moves the aux gate bias by +10 and -10 mV, identifies each from
 one short sweep as a mismatch sample does, and compares it with the transistors at the same
-bias: errors of 0.95 dB (+10 mV, model -43.2 dBc against -42.3 dBc) and 0.88 dB (-10 mV,
-model -43.0 dBc against -42.1 dBc).
+bias: errors of 0.10 dB (+10 mV, model -40.53 dBc against -40.65 dBc) and 0.19 dB (-10 mV,
+model -40.28 dBc against -40.48 dBc).
 
 .. figure:: datasheet_imd3.png
 
@@ -396,7 +396,7 @@ model -43.0 dBc against -42.1 dBc).
 
 The EVM of a seeded 20 MHz 64-QAM OFDM record (64-point FFT, 52 used carriers, 20
 symbols, eight times oversampled) at 0 dBm average output, with the best-fit complex gain
-removed, is 0.62 to 1.02 % on the model over the four corners, against the specification's 7.94 %.
+removed, is 0.93 to 1.20 % on the model over the four corners, against the specification's 7.94 %.
 
 .. figure:: datasheet_evm.png
 
@@ -407,7 +407,9 @@ removed, is 0.62 to 1.02 % on the model over the four corners, against the speci
 
 Each of 30 fixed-seed mismatch samples identifies its own model from one short sweep of its
 own circuit, with the section biases that its replica mirrors draw and no offset added.
-The table below gives the model IMD3 over the samples at each corner run.
+The table below gives the model IMD3 over the samples at each corner run (``.ci/run`` on
+2026-12-21). ``make mismatch-corners`` (ss_3v0_m20 and ff_3v6_m20) was not run again after the
+gate bias feeds changed; on the earlier design its worst samples were -41.2 and -41.4 dBc.
 
 .. list-table::
    :header-rows: 1
@@ -418,28 +420,18 @@ The table below gives the model IMD3 over the samples at each corner run.
      - sigma (dB)
      - run
    * - tt_3v3_27
-     - -40.2 (sample 8)
-     - -42.8
-     - 0.73
-     - make signoff, row imd3_mismatch
+     - -39.5 (sample 22)
+     - -40.4
+     - 0.43
+     - .ci/run, row imd3_mismatch
    * - ss_3v0_85
-     - -36.9 (sample 8)
-     - -40.0
-     - 0.87
-     - make signoff, own row imd3_mismatch_ss_hot
-   * - ss_3v0_m20
-     - -41.2 (sample 8)
-     - -43.7
-     - 0.95
-     - make mismatch-corners
-   * - ff_3v6_m20
-     - -41.4 (sample 14)
-     - -42.9
-     - 0.93
-     - make mismatch-corners
+     - -37.3 (sample 8)
+     - -38.8
+     - 0.48
+     - .ci/run, own row imd3_mismatch_ss_hot
 
-Every sample at every corner holds the specification's -30 dBc with at least 6.9 dB of
-margin. The fit residual of every sample stays at or below 0.31 % (own row model_fit,
+Every sample at both corners holds the specification's -30 dBc with at least 7.3 dB of
+margin. The fit residual of every sample stays at or below 0.14 % (own row model_fit,
 1 % max).
 
 .. figure:: datasheet_mismatch.png
@@ -458,7 +450,11 @@ at the six crossings (own rows vbuf_margin_main and vbuf_margin_aux, 45 degrees 
 the vbuf_loop bench). The bias block needs no start-up circuit, because iref drives its PTAT
 diode directly and every buffer takes its current from iref.
 
-@SETTLE@
+After a step from small signal to the two-tone envelope peak, the output phasor read from
+6 ns on stays within 0.045 % of its final value at ss_3v0_m20 and 0.017 % at ff_3v6_m20
+(``.ci/run`` on 2026-12-21, own row settle_error, 0.1 % max), and within 0.032 % at
+tt_3v3_27 (``make memory``). The worse two-tone product moves by at most 0.22 dB between 80
+and 20 MHz tone spacing at tt_3v3_27, ss_3v0_m20 and ff_3v6_m20 (``make memory``).
 
 9 Layout
 ========
@@ -499,13 +495,10 @@ Both blocks pass DRC with zero errors and LVS with a match (``signoff/ustpa_pa_c
 10 Open items
 =============
 
-The items below stand in ``signoff/pending``.
+The item below stands in ``signoff/pending``.
 
-- Model agreement is met at tt_3v3_27 and ss_3v0_85 and missed at ss_3v0_m20 (2.05 dB) and
-  ff_3v6_m20 (2.55 dB) against 2 dB, after three recorded attempts. The memoryless model is identified from stepped single-tone
-  sweeps and cannot follow the memory that the two-tone's 80 MHz envelope meets.
-- The MGTR improvement over one shared bias at equal current is 2.06 dB against the 6 dB
-  stretch row, after three recorded attempts.
+- The MGTR improvement over one shared bias at equal current is 0.29 dB against the 6 dB
+  stretch row, after three recorded attempts (2.06 dB before the gate bias feeds changed).
 
 Further limits of what was run:
 
@@ -513,4 +506,5 @@ Further limits of what was run:
   tt_3v3_27 on either common-gate layout, and the li resistance of the half-covered
   common-gate fingers is not in the signed figures.
 - No antenna or density rules were run.
-- The trim over corners was not repeated on the final common-gate metal.
+- ``make mismatch-corners`` was not repeated after the gate bias feeds changed.
+- The new gate bias buffers, their capacitors and the casg load are not drawn.

@@ -635,5 +635,7 @@ IMD3 -37.6 dBc or better (ss_3v6_85_rlo_d162), S21 19.2 dB or more, OP1dB 13.05 
 and PAE 29.6 % or more (ss_3v0_85_rlo), S11 -15.6 dB or better and mu 1.010 or more. vb_aux
 sigma over 30 seeds with the buffers in place stayed at 4.1 to 4.2 mV (5 mV max), and each
 buffer kept more than 81 degrees of phase margin. ``make trim`` kept codes main 8 and aux 10
-(stage current 7.32 mA, worse product -40.66 dBc). The signed corners are in the sign-off
-run of the README.
+(stage current 7.32 mA, worse product -40.66 dBc). ``make trim-corners`` on the same day put
+the best aux code within one step of the held code at five of ten corners and crossings, two
+steps off at slow and hot and at fast and cold, where the held code costs at most 0.24 dB.
+The signed corners are in the sign-off run of the README.

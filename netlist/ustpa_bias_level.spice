@@ -8,8 +8,7 @@ Xbias   iref code_m0 code_m1 code_m2 code_m3 code_a0 code_a1 code_a2 code_a3
 +       vb_main_set vb_aux_set vb_drv ib_cas ib_buf_main ib_buf_aux casg vdd_drv vdd_pa vss ustpa_bias
 
 * The gate feeds carry the sections' rectified gate current, so each gate
-* bias is buffered; the main buffer also sinks the input transformer's
-* secondary return.
+* bias is buffered. The main buffer feeds the input transformer's cold end.
 Xbuf_main vb_main_set vb_main vb_main ib_buf_main vdd_drv vss ustpa_vbuf units=10
 Xbuf_aux  vb_aux_set  vb_aux  vb_aux  ib_buf_aux  vdd_drv vss ustpa_vbuf units=4
 

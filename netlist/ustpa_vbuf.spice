@@ -27,7 +27,7 @@ xin_fb    gate   sense tail vss sky130_fd_pr__nfet_05v0_nvt l=4 w=40 nf=4 ad=5.8
 xload_in  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 xload_out gate   mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
 
-* dominant pole: 5 pF against about 2 Mohm, loop crossing near 5 MHz
+* dominant pole: 5 pF against about 2 Mohm, loop crossing at 2 to 4 MHz
 xcomp     gate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 *------------------------------------------------------------------------------

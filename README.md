@@ -39,45 +39,57 @@ same RF level with both gate feeds on one bias.
 
 ## 1 Results
 
-The table below comes from the whole `make signoff` run on 2026-12-21, with the trim codes of
-`benches/trim.inc` (main 8, aux 10) held at every corner. The power stage and the cascode
-buffer are simulated from their extracted netlists (Magic, capacitance only), and the driver,
-bias block and transformers from their schematics. signoff labels these figures "schematic"
+The table below comes from `.ci/run` in a fresh clone with an empty HOME on 2026-12-21 (the
+test command of this README, `make check`), with the trim codes of `benches/trim.inc`
+(main 8, aux 10) held at every corner. The power stage and the cascode buffer are simulated
+from their extracted netlists (Magic, capacitance only), and the driver, bias block, gate bias
+buffers and transformers from their schematics. signoff labels these figures "schematic"
 because part of the circuit is still schematic. Rows marked model come from the behavioural
-model, identified on the same circuit at the same corner. The run of `signoff/ustpa.toml` ends
-SIGNOFF OPEN: every binding row is met at the four corners except the model's agreement at
-ss_3v0_m20 and ff_3v6_m20, which stands on the pending list with its three recorded attempts.
+model, identified on the same circuit at the same corner. That run ended SIGNOFF FAIL only
+because the pending list still held the model's agreement, which the run met at every corner;
+with the row removed, the last line of `signoff run signoff/ustpa.toml` is SIGNOFF PASS (see
+the end of this section).
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ss_3v0_85 | ff_3v6_m20 |
 |---|---|---|---|---|---|
-| IMD3 at 1 dBm per tone (dBc) | -30 max | -42.2 | -43.2 | -40.3 | -40.7 |
-| output power per tone (dBm) | 1.0 to 1.1 | 1.05 | 1.05 | 1.05 | 1.04 |
-| S21 at 2.44 GHz (dB) | 13 min | 22.1 | 22.8 | 20.4 | 24.7 |
-| OP1dB (dBm) | 11 min | 15.4 | 14.6 | 13.8 | 16.0 |
-| PAE at OP1dB (%) | 18 min | 38.5 | 37.5 | 33.0 | 38.3 |
-| S11, 2.40 to 2.4835 GHz (dB) | -9 max | -21.7 | -15.4 | -13.0 | -14.2 |
-| mu, 0.1 to 10 GHz | above 1 | 1.013 | 1.010 | 1.010 | 1.019 |
-| transient gain, -20 dBm tone (dB) | 13 min | 22.0 | 22.7 | 20.4 | 24.5 |
-| model IMD3 at 1 dBm per tone (dBc, model) | | -43.9 | -45.2 | -40.7 | -43.2 |
-| model against transistors (dB, model) | 2 max | 1.66 | 2.05 | 0.39 | 2.55 |
-| EVM, 64-QAM OFDM at 0 dBm (%, model, stretch) | 7.94 max | 0.72 | 0.62 | 1.02 | 0.75 |
-| quiescent power (mW) | 70 max | 36.4 | | | |
-| MGTR improvement over one bias (dB, stretch) | 6 min | 2.06 | | | |
-| vb_aux sigma over 30 seeds (V, own row, schematic) | 0.005 max | 0.0034 | | | |
+| IMD3 at 1 dBm per tone (dBc) | -30 max | -40.6 | -41.5 | -39.0 | -38.5 |
+| output power per tone (dBm) | 1.0 to 1.1 | 1.04 | 1.04 | 1.04 | 1.03 |
+| S21 at 2.44 GHz (dB) | 13 min | 22.2 | 22.6 | 20.4 | 25.0 |
+| OP1dB (dBm) | 11 min | 14.9 | 14.3 | 13.5 | 15.1 |
+| PAE at OP1dB (%) | 18 min | 35.1 | 35.2 | 30.5 | 33.0 |
+| S11, 2.40 to 2.4835 GHz (dB) | -9 max | -19.9 | -15.1 | -12.7 | -15.2 |
+| mu, 0.1 to 10 GHz | above 1 | 1.014 | 1.010 | 1.010 | 1.019 |
+| transient gain, -20 dBm tone (dB) | 13 min | 22.1 | 22.4 | 20.2 | 24.8 |
+| model IMD3 at 1 dBm per tone (dBc, model) | | -40.7 | -41.4 | -39.1 | -39.0 |
+| model against transistors (dB, model) | 2 max | 0.19 | 0.08 | 0.15 | 0.52 |
+| EVM, 64-QAM OFDM at 0 dBm (%, model, stretch) | 7.94 max | 1.00 | 0.93 | 1.20 | 1.20 |
+| quiescent power (mW) | 70 max | 39.6 | | | |
+| MGTR improvement over one bias (dB, stretch) | 6 min | 0.29 | | | |
+| vb_aux sigma over 30 seeds (V, own row, schematic) | 0.005 max | 0.0041 | | | |
+| output error 6 ns after a step (%, own row) | 0.1 max | | 0.045 | | 0.017 |
+| main and aux bias buffer phase margin (deg, own rows) | 45 min | 82.4, 81.6 | 83.7, 83.0 | 83.4, 82.8 | 81.4, 80.5 |
+
+The model's agreement includes, at tt_3v3_27, the aux gate bias moved by +10 and -10 mV (0.10
+and 0.19 dB). Since the main gate takes its bias through the input transformer and both gate
+biases are buffered, the stage's bias settles after a change of drive and the memoryless
+model follows the transistors within 0.52 dB at every corner (1.66 to 2.55 dB before). The
+same change took 0.8 to 2.1 dB of IMD3 and brought the MGTR improvement over one shared bias
+down from 2.06 to 0.29 dB; the failure note on the gate bias and the design review give the
+runs.
 
 The mismatch rows identify one model for each of 30 fixed-seed samples on that sample's own
-circuit. The table below gives the worst sample at each corner that was run; tt_3v3_27 and
-ss_3v0_85 run in CI, and ss_3v0_m20 and ff_3v6_m20 in `make mismatch-corners` on 2026-12-21.
+circuit. The table below gives the worst sample at each corner run in the same CI run.
+`make mismatch-corners` (ss_3v0_m20 and ff_3v6_m20) was not run again after the gate bias
+feeds changed; on the earlier design it gave -41.2 and -41.4 dBc.
 
 | corner | limit | worst model IMD3 (dBc) | mean (dBc) | sigma (dB) | row |
 |---|---|---|---|---|---|
-| tt_3v3_27 | -30 max | -40.2 (sample 8) | -42.8 | 0.73 | imd3_mismatch (locked) |
-| ss_3v0_85 | -30 max | -36.9 (sample 8) | -40.0 | 0.87 | imd3_mismatch_ss_hot (own) |
-| ss_3v0_m20 | -30 max | -41.2 (sample 8) | -43.7 | 0.95 | make mismatch-corners |
-| ff_3v6_m20 | -30 max | -41.4 (sample 14) | -42.9 | 0.93 | make mismatch-corners |
+| tt_3v3_27 | -30 max | -39.5 (sample 22) | -40.4 | 0.43 | imd3_mismatch (locked) |
+| ss_3v0_85 | -30 max | -37.3 (sample 8) | -38.8 | 0.48 | imd3_mismatch_ss_hot (own) |
 
-The MGTR stretch row stays short after three recorded attempts (see the design review). The
-open items stand in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
+The fit residual of every sample stays at or below 0.14 % (own row model_fit, 1 % max). The
+MGTR stretch row stays short after three recorded attempts. The open items stand in
+`signoff/pending`. The datasheet is `doc/datasheet.rst`.
 
 The drawn blocks pass their own configurations (SIGNOFF PASS in the same run): zero DRC errors
 and an LVS match for each, and one row on each block's extracted netlist.
@@ -85,17 +97,15 @@ and an LVS match for each, and one row on each block's extracted netlist.
 | block | area (um2) | own row | limit | worst (corner) |
 |---|---|---|---|---|
 | `ustpa_pa_core` | 5064 | stage transconductance, gates held at the tt levels (mS) | 37 min | 43.5 (ss_3v0_m20) |
-| `ustpa_casbuf` | 59358 | casg impedance at 80 MHz (ohm) | 30 max | 23.7 (ff_3v6_m20) |
+| `ustpa_casbuf` | 59358 | casg impedance at 80 MHz, 60 uA bias (ohm) | 30 max | 23.7 (ff_3v6_m20) |
 
-The six range crossings and the trim over corners are recorded in `doc/crossings.rst`.
-The whole `make signoff` took 35 minutes on 8 cores with the model benches in place, and
-`.ci/run` in a fresh clone with an empty HOME 34 minutes, against the 30 minutes that CI aims
-at. The
-model bench takes about 25 CPU minutes at tt_3v3_27 (seven simulations, three at a time) and
-about 12 elsewhere, and a mismatch sample about 2.3 CPU minutes. The figures above come from
-`make signoff` on 2026-12-21; in a run loaded by `make mismatch-corners` at the same time the
-compression benches, the reference two-tone and one tone bench ran out of time, and those
-were run again by `signoff sim` for these tables, which led to the larger budgets now set.
+The six range crossings and the trim over corners are recorded in `doc/crossings.rst`, and
+the bias settling and the two-tone at 20 and 80 MHz spacing in `doc/settling.rst` (`make
+memory`). That `.ci/run` took 33.6 minutes on 8 cores, against the 30 minutes that CI aims at.
+In it the model bench took about 10 minutes of wall time at tt_3v3_27 (seven simulations,
+three at a time) and 7 at ff_3v6_m20, and the settling bench about 4 minutes a corner.
+
+The final `.ci/run` is recorded below.
 
 ## 2 Use
 
