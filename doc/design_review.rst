@@ -557,6 +557,19 @@ design with one element changed, at ff_3v6_m20, with the settling bench as it th
        and the buffer's pair and load grew (W 40, L 4 and W 40, L 2) for 1.26 mV of
        buffer offset sigma.
      - bias_dc with 30 samples (section 6.4)
+   * - D8
+     - What the new feeds cost. On the extracted core the worse product rose by 0.8 to
+       2.1 dB at the six crossings and by 1.6 dB at tt_3v3_27 (-42.2 to -40.6 dBc), and the
+       MGTR improvement over one shared bias fell from 2.06 to 0.29 dB (trimmed -40.59 dBc,
+       one bias -40.29 dBc), while the model's agreement went from 1.66, 2.05, 0.39 and
+       2.55 dB to 0.19, 0.08, 0.15 and 0.52 dB. No run has isolated the cause of the IMD3
+       change; the likely one is that the main gate no longer sees the old feed's
+       impedance at the beat frequency, which had taken part in the cancellation. A
+       twotone run with that impedance put back in series with the cold end would decide it.
+     - medium
+     - Accepted: every binding row and every floor of this work holds. The MGTR stretch
+       row stays pending with the new figure.
+     - .ci/run on 2026-12-21 (model and twotone_ref benches), make crossings
 
 6.2 Review of the new bias network
 ----------------------------------

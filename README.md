@@ -45,10 +45,11 @@ test command of this README, `make check`), with the trim codes of `benches/trim
 from their extracted netlists (Magic, capacitance only), and the driver, bias block, gate bias
 buffers and transformers from their schematics. signoff labels these figures "schematic"
 because part of the circuit is still schematic. Rows marked model come from the behavioural
-model, identified on the same circuit at the same corner. That run ended SIGNOFF FAIL only
-because the pending list still held the model's agreement, which the run met at every corner;
-with the row removed, the last line of `signoff run signoff/ustpa.toml` is SIGNOFF PASS (see
-the end of this section).
+model, identified on the same circuit at the same corner. A first run of the same design
+ended SIGNOFF FAIL only because the pending list still held the model's agreement,
+which that run met at every corner. With the row removed, the run described at the end of
+this section gave the same figures, and the last line of `signoff run signoff/ustpa.toml`
+was SIGNOFF PASS.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ss_3v0_85 | ff_3v6_m20 |
 |---|---|---|---|---|---|
@@ -101,11 +102,14 @@ and an LVS match for each, and one row on each block's extracted netlist.
 
 The six range crossings and the trim over corners are recorded in `doc/crossings.rst`, and
 the bias settling and the two-tone at 20 and 80 MHz spacing in `doc/settling.rst` (`make
-memory`). That `.ci/run` took 33.6 minutes on 8 cores, against the 30 minutes that CI aims at.
+memory`). The first of the two runs took 33.6 minutes on 8 cores, against the 30 minutes that CI aims at.
 In it the model bench took about 10 minutes of wall time at tt_3v3_27 (seven simulations,
 three at a time) and 7 at ff_3v6_m20, and the settling bench about 4 minutes a corner.
 
-The final `.ci/run` is recorded below.
+The `.ci/run` of the design as committed here (fresh clone, empty HOME, 2026-12-21) passed
+121 tests and ended SIGNOFF PASS for `signoff/ustpa.toml`, `signoff/ustpa_casbuf.toml` and `signoff/ustpa_pa_core.toml`,
+with exit status 0, in 31.6 minutes on 8 cores. The pending list holds only the MGTR stretch
+row, which gates nothing.
 
 ## 2 Use
 
