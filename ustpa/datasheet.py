@@ -97,8 +97,6 @@ def read_twotone(run_dir):
     beat = 1.0 / (upper - lower)
     time, vectors = raw.transient(path, ["v(rf_out)"])
     signal = vectors["v(rf_out)"]
-    keep = np.append(np.diff(time) > 0.0, True)
-    time, signal = time[keep], signal[keep]
 
     # uniform grid over the last beat
     start = time[-1] - beat
