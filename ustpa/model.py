@@ -141,7 +141,7 @@ def read_sweep(path):
         raise MeasureError(f"{path}: the ac plot has no point at {FREQUENCY / 1e9:g} GHz")
     z_out = complex(probe.vector(NODES["output"])[index])
 
-    time, saved = raw.transient(path, list(NODES.values()), plots)
+    time, saved = raw.transient(path, list(NODES.values()))
     vectors = {name: saved[node] for name, node in NODES.items()}
 
     # steps long enough for a settled window

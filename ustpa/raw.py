@@ -194,14 +194,12 @@ def _ascii_values(content, position, points, variables, is_complex, path):
     return data, end
 
 
-def transient(path, nodes, plots=None):
+def transient(path, nodes):
     """Time and the named vectors of the file's transient plot, checked.
 
-    plots are the file's plots when the caller has read them already. Equal
-    time stamps would stop a spline, so only the last of each is kept.
+    Equal time stamps would stop a spline, so only the last of each is kept.
     """
-    plots = [plot for plot in (read(path) if plots is None else plots)
-             if plot.names[0].lower() == "time"]
+    plots = [plot for plot in read(path) if plot.names[0].lower() == "time"]
     if len(plots) != 1:
         raise RawError(f"{path}: expected one transient plot (found {len(plots)})")
     plot = plots[0]
