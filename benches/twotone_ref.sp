@@ -34,18 +34,16 @@ Rr_load    r_out 0 50
 *==============================================================================
 * Sources, one pair for each amplifier
 *==============================================================================
-Vlo src_lo 0   dc 0 ac 1 sin(0 0 2.40e9)
-Vhi src src_lo dc 0 ac 0 sin(0 0 2.48e9)
+.param f_lo=2.40e9 f_hi=2.48e9 read_beats=1
+.include $ROOT/benches/twotone_sources.inc
 Rsrc src rf_in 50
 Rload rf_out 0 50
-Vrlo rsrc_lo 0    dc 0 ac 0 sin(0 0 2.40e9)
-Vrhi rsrc rsrc_lo dc 0 ac 0 sin(0 0 2.48e9)
+Vrlo rsrc_lo 0    dc 0 ac 0 sin(0 0 {f_lo})
+Vrhi rsrc rsrc_lo dc 0 ac 0 sin(0 0 {f_hi})
 Rrsrc rsrc r_in 50
 
-.save v(rf_out) v(r_out) i(l.xdut.xrf.xt2.lp) i(l.xr_rf.xt2.lp)
+.save v(r_out) i(l.xdut.xrf.xt2.lp) i(l.xr_rf.xt2.lp)
 .control
-set target = 1.05
-set beat = 12.5e-9
 
 *------------------------------------------------------------------------------
 * reference code: equal power-stage current
@@ -78,83 +76,44 @@ echo "stage current $itrim mA trimmed, $best_ma mA with one bias at code $best"
 *------------------------------------------------------------------------------
 reset
 alter Vrlo ac=1
-ac lin 3 2.40e9 2.48e9
-let pin_t = $target - 10*log10(4*mag(v(rf_out))^2)
+.include $ROOT/benches/twotone_levels.inc
 let pin_r = $target - 10*log10(4*mag(v(r_out))^2)
-let first_tl = pin_t[0]
-let first_th = pin_t[2]
 let first_rl = pin_r[0]
 let first_rh = pin_r[2]
-set pt_lo = "$&first_tl"
-set pt_hi = "$&first_th"
 set pr_lo = "$&first_rl"
 set pr_hi = "$&first_rh"
 
 repeat 2
   reset
-  let a_tl = 2*sqrt(2*50*1e-3*10^($pt_lo/10))
-  let a_th = 2*sqrt(2*50*1e-3*10^($pt_hi/10))
+  let a_tl = 2*sqrt(2*50*1e-3*10^($pin_lo/10))
+  let a_th = 2*sqrt(2*50*1e-3*10^($pin_hi/10))
   let a_rl = 2*sqrt(2*50*1e-3*10^($pr_lo/10))
   let a_rh = 2*sqrt(2*50*1e-3*10^($pr_hi/10))
-  alter @vlo[sin] = [ 0 $&a_tl 2.40e9 ]
-  alter @vhi[sin] = [ 0 $&a_th 2.48e9 ]
-  alter @vrlo[sin] = [ 0 $&a_rl 2.40e9 ]
-  alter @vrhi[sin] = [ 0 $&a_rh 2.48e9 ]
-  tran 5p 37.5n 0 5p
-  let tstart = 2*$beat
-  let tstop = 3*$beat
+  alter @vlo[sin] = [ 0 $&a_tl $&f_lo ]
+  alter @vhi[sin] = [ 0 $&a_th $&f_hi ]
+  alter @vrlo[sin] = [ 0 $&a_rl $&f_lo ]
+  alter @vrhi[sin] = [ 0 $&a_rh $&f_hi ]
+  tran 5p $&record 0 5p
 
-  let vt = v(rf_out)
-  let vr = v(r_out)
-  let ct1 = vt*cos(2*pi*2.40e9*time)
-  let st1 = vt*sin(2*pi*2.40e9*time)
-  let ct2 = vt*cos(2*pi*2.48e9*time)
-  let st2 = vt*sin(2*pi*2.48e9*time)
-  let ct3 = vt*cos(2*pi*2.32e9*time)
-  let st3 = vt*sin(2*pi*2.32e9*time)
-  let ct4 = vt*cos(2*pi*2.56e9*time)
-  let st4 = vt*sin(2*pi*2.56e9*time)
-  let cr1 = vr*cos(2*pi*2.40e9*time)
-  let sr1 = vr*sin(2*pi*2.40e9*time)
-  let cr2 = vr*cos(2*pi*2.48e9*time)
-  let sr2 = vr*sin(2*pi*2.48e9*time)
-  let cr3 = vr*cos(2*pi*2.32e9*time)
-  let sr3 = vr*sin(2*pi*2.32e9*time)
-  let cr4 = vr*cos(2*pi*2.56e9*time)
-  let sr4 = vr*sin(2*pi*2.56e9*time)
-  meas tran at1 integ ct1 from=$&tstart to=$&tstop
-  meas tran bt1 integ st1 from=$&tstart to=$&tstop
-  meas tran at2 integ ct2 from=$&tstart to=$&tstop
-  meas tran bt2 integ st2 from=$&tstart to=$&tstop
-  meas tran at3 integ ct3 from=$&tstart to=$&tstop
-  meas tran bt3 integ st3 from=$&tstart to=$&tstop
-  meas tran at4 integ ct4 from=$&tstart to=$&tstop
-  meas tran bt4 integ st4 from=$&tstart to=$&tstop
-  meas tran ar1 integ cr1 from=$&tstart to=$&tstop
-  meas tran br1 integ sr1 from=$&tstart to=$&tstop
-  meas tran ar2 integ cr2 from=$&tstart to=$&tstop
-  meas tran br2 integ sr2 from=$&tstart to=$&tstop
-  meas tran ar3 integ cr3 from=$&tstart to=$&tstop
-  meas tran br3 integ sr3 from=$&tstart to=$&tstop
-  meas tran ar4 integ cr4 from=$&tstart to=$&tstop
-  meas tran br4 integ sr4 from=$&tstart to=$&tstop
-
-  * output power of each tone, dBm into 50 ohm
-  let scale = 2/$beat
-  let pt1 = 10*log10((scale^2)*(at1^2+bt1^2)/100/1e-3)
-  let pt2 = 10*log10((scale^2)*(at2^2+bt2^2)/100/1e-3)
-  let pr1 = 10*log10((scale^2)*(ar1^2+br1^2)/100/1e-3)
-  let pr2 = 10*log10((scale^2)*(ar2^2+br2^2)/100/1e-3)
-  let imd3_trim = max(10*log10((at3^2+bt3^2)/(at1^2+bt1^2)), 10*log10((at4^2+bt4^2)/(at2^2+bt2^2)))
-  let imd3_ref = max(10*log10((ar3^2+br3^2)/(ar1^2+br1^2)), 10*log10((ar4^2+br4^2)/(ar2^2+br2^2)))
+  * tones and products of each amplifier from the one record
+  let vout = v(rf_out)
+  .include $ROOT/benches/twotone_measure.inc
+  let pt1 = pout_lo
+  let pt2 = pout_hi
+  let imd3_trim = imd3
+  let vout = v(r_out)
+  .include $ROOT/benches/twotone_measure.inc
+  let pr1 = pout_lo
+  let pr2 = pout_hi
+  let imd3_ref = imd3
   echo "trimmed: $&pt1 $&pt2 dBm, $&imd3_trim dBc; one bias: $&pr1 $&pr2 dBm, $&imd3_ref dBc"
 
-  let n_tl = $pt_lo + $target - pt1
-  let n_th = $pt_hi + $target - pt2
+  let n_tl = $pin_lo + $target - pt1
+  let n_th = $pin_hi + $target - pt2
   let n_rl = $pr_lo + $target - pr1
   let n_rh = $pr_hi + $target - pr2
-  set pt_lo = "$&n_tl"
-  set pt_hi = "$&n_th"
+  set pin_lo = "$&n_tl"
+  set pin_hi = "$&n_th"
   set pr_lo = "$&n_rl"
   set pr_hi = "$&n_rh"
 end
