@@ -35,7 +35,7 @@ $(VENV)/.installed: requirements.txt
 test: venv
 	$(PY) -m pytest tests/cases -q
 
-bench: venv
+bench: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: venv layout
@@ -50,7 +50,7 @@ check: test signoff
 #------------------------------------------------------------------------------
 # Trim and design runs outside CI
 #------------------------------------------------------------------------------
-trim: venv
+trim: venv layout
 	signoff sim $(CONFIG) trim --corner tt_3v3_27
 	cp build/signoff/ustpa.sim.trim/spec/trim/tt_3v3_27/trim.inc benches/trim.inc
 
@@ -70,7 +70,7 @@ CROSSINGS := ff_3v0_85,ss_3v0_m20_rlo,ss_3v0_85_rlo,ss_3v6_85_rlo_d162,ss_3v6_85
 # The buffer's headroom figures probe devices, so that bench runs on the schematic.
 crossings: venv layout
 	@status=0; \
-	signoff sim benches/crossings.toml tone twotone compression sp quiescent \
+	signoff sim benches/crossings.toml tone twotone compression sp quiescent model \
 	    --corner $(CROSSINGS) --out build/crossings || status=1; \
 	signoff sim benches/crossings.toml bias_dc casbuf_dc vbuf_loop --schematic \
 	    --corner $(CROSSINGS) --out build/crossings-blocks || status=1; \
@@ -133,9 +133,15 @@ mismatch-corners: venv layout
 	signoff sim $(CONFIG) mismatch --corner ss_3v0_m20,ff_3v6_m20 --samples 30 \
 	    --out build/mismatch-corners
 
-# Curves from the last make signoff (or .ci/run) in this tree.
-datasheet: venv
-	$(PY) -m ustpa.datasheet build/signoff/ustpa doc
+# Curves from the last make signoff (or .ci/run) in this tree; the run folder
+# is never made here.
+SIGNOFF_RUN := build/signoff/ustpa
+
+datasheet: $(SIGNOFF_RUN) venv
+	$(PY) -m ustpa.datasheet $(SIGNOFF_RUN) doc
+
+$(SIGNOFF_RUN):
+	@echo "$@: no such run folder; make signoff (or make check) writes it" >&2; exit 1
 
 clean:
 	rm -rf build

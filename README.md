@@ -177,7 +177,7 @@ ngspice's binary transient and ac files.
 | folder | holds |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block, the bias and RF levels, and `ustpa_top.spice` |
-| `benches/` | ngspice decks, the common harness, the crossing corners and the generated `trim.inc` |
+| `benches/` | ngspice decks, the common harness, the shared two-tone files (`twotone*.inc`), the crossing corners and the generated `trim.inc` |
 | `ustpa/` | the Python measurements, the behavioural model and the model benches |
 | `tests/` | pytest cases (`cases/`) and planted faults (`faults/`) |
 | `layout/` | Magic Tcl layout scripts and the layout picture script |
