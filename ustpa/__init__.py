@@ -19,11 +19,14 @@ def print_figures(figures, stream=None):
 def run_command(program, measure):
     """Run measure() and print its figures, or print one line on stderr and return 1.
 
-    A figure that is not finite is treated as a failure, because the sign-off
-    reader would otherwise judge a placeholder.
+    measure() returns the figures, or a pair of comment text and figures; the
+    comment is printed ahead of the figures once they have passed. A figure
+    that is not finite is treated as a failure, because the sign-off reader
+    would otherwise judge a placeholder.
     """
     try:
-        figures = measure()
+        result = measure()
+        comment, figures = result if isinstance(result, tuple) else ("", result)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite ({value})")
@@ -34,5 +37,7 @@ def run_command(program, measure):
             message = str(error).replace("\n", " ")
         print(f"{program}: error: {message}", file=sys.stderr)
         return 1
+    if comment:
+        print(comment, end="" if comment.endswith("\n") else "\n")
     print_figures(figures)
     return 0

@@ -14,7 +14,6 @@ matplotlib.use("Agg")
 
 import numpy as np
 from matplotlib.figure import Figure
-from scipy.interpolate import CubicSpline
 
 from ustpa import MeasureError, compression, evm, model, mu, raw, run_command, twotone
 
@@ -71,7 +70,7 @@ def read_sparameters(run_dir):
     curves = {}
     for corner in CORNERS:
         path = _require_file(run_dir / "spec" / "sp" / corner / "sp.s2p")
-        network = mu._network(path)
+        network = mu.read_network(path)
         frequency = network.f
         if frequency[0] > FULL[0] * (1 + 1e-9) or frequency[-1] < FULL[1] * (1 - 1e-9):
             raise MeasureError(f"{path}: covers {frequency[0] / 1e9:g} to "
@@ -89,30 +88,19 @@ def read_sparameters(run_dir):
 
 
 def read_twotone(run_dir):
-    """Output spectrum in dBm over the last beat, resampled as in ustpa.twotone."""
+    """Output spectrum in dBm over the last beat, as ustpa.twotone reads it."""
     path = _require_file(run_dir / "spec" / "twotone" / TYPICAL / "twotone.raw")
-    figures = twotone.measure(path, TONES)
+    time, vectors = raw.transient(path, ["v(rf_out)"])
+    record = (time, vectors["v(rf_out)"])
+    figures = twotone.measure(path, TONES, record=record)
 
     lower, upper = TONES
     beat = 1.0 / (upper - lower)
-    time, vectors = raw.transient(path, ["v(rf_out)"])
-    signal = vectors["v(rf_out)"]
-
-    # uniform grid over the last beat
-    start = time[-1] - beat
-    first = max(int(np.searchsorted(time, start, side="right")) - 2, 0)
-    highest = twotone._bin(2.0 * upper - lower, beat)
-    points = twotone.GRID_POINTS
-    while points < 4 * highest or points < 2 * (time.size - first):
-        points *= 2
-    grid = start + beat * np.arange(points) / points
-    spectrum = np.fft.rfft(CubicSpline(time[first:], signal[first:])(grid)) / points
-
-    frequency = np.arange(spectrum.size) / beat
+    lines = twotone.spectrum(*record, beat, twotone.tone_bin(2.0 * upper - lower, beat))
+    frequency = np.arange(lines.size) / beat
     inside = (frequency >= FOCUS[0] * (1 - 1e-9)) & (frequency <= FOCUS[1] * (1 + 1e-9))
-    amplitude = 2.0 * np.abs(spectrum[inside])
     with np.errstate(divide="ignore"):
-        level = 10.0 * np.log10(amplitude ** 2 / (2.0 * model.LOAD) / 1e-3)
+        level = 10.0 * np.log10(np.abs(lines[inside]) ** 2 / (2.0 * model.LOAD) / 1e-3)
     return {"frequency": frequency[inside], "level": level, "figures": figures}
 
 

@@ -16,6 +16,7 @@ block is the small-signal transimpedance from s to rf_out.
 """
 
 import argparse
+import io
 import json
 import math
 import sys
@@ -24,16 +25,21 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from ustpa import MeasureError, raw
+from ustpa import MeasureError, raw, run_command
 
-FREQUENCY = 2.44e9
-LOAD = 50.0
-PERIODS = 10                 # periods analysed at the end of every step
-SETTLE = 2e-9                # least settling time ahead of that window
+FREQUENCY          = 2.44e9
+LOAD               = 50.0
+PERIODS            = 4        # periods in each read window
+SETTLE             = 2e-9     # least time after a step before its first window
+SETTLED_PCT        = 0.02     # window-to-window change at which a step is read
 SAMPLES_PER_PERIOD = 64
-AUX_OFF_V = 0.3              # an aux gate below this carries no section current
-TONE_SPACING = 80e6
-TARGET_DBM = 1.05
+AUX_OFF_V          = 0.3      # an aux gate below this carries no section current
+TONE_SPACING       = 80e6
+TARGET_DBM         = 1.05
+ORDERS             = (3, 5, 7, 9)
+HOLD_EVERY         = 3        # every third step is held back to choose the order
+SHORT_ORDER        = 5        # fixed order for sweeps too short to hold steps back
+DENSE_STEPS        = 8        # least steps for the order to be chosen
 
 NODES = {
     "source": "v(src)",
@@ -93,6 +99,8 @@ class Sweep:
     gate_main: np.ndarray
     gate_aux: np.ndarray
     output: np.ndarray
+    settling: np.ndarray     # output change between each step's last two windows, %
+    read_at: np.ndarray      # end of each step's read window after the step's start, s
     aux_gate_dc: float
     z_out: complex
 
@@ -104,20 +112,38 @@ class Sweep:
     def steps(self):
         return self.source.size
 
+    @property
+    def settle_pct(self):
+        return float(np.max(self.settling))
 
-def _phasor(time, signal, stop):
-    """Fundamental phasor over the last PERIODS whole periods before stop."""
-    span = PERIODS / FREQUENCY
-    first = max(int(np.searchsorted(time, stop - span, side="right")) - 2, 0)
+    @property
+    def read_ns(self):
+        return float(np.max(self.read_at)) * 1e9
+
+
+def _periods(time, signal, stop, count):
+    """Fundamental phasor of each of the count whole periods that end at stop.
+
+    No point after stop is used, so the next step's edge cannot reach back.
+    """
+    period = 1.0 / FREQUENCY
+    start = stop - count * period
+    first = max(int(np.searchsorted(time, start, side="right")) - 2, 0)
     last = int(np.searchsorted(time, stop, side="right"))
-    points = PERIODS * SAMPLES_PER_PERIOD
-    grid = stop - span + span * np.arange(points) / points
+    grid = start + period * np.arange(count * SAMPLES_PER_PERIOD) / SAMPLES_PER_PERIOD
     values = CubicSpline(time[first:last], signal[first:last])(grid)
-    return 2.0 * np.mean(values * np.exp(-2j * np.pi * FREQUENCY * grid))
+    carrier = np.exp(-2j * np.pi * FREQUENCY * grid)
+    return 2.0 * np.mean((values * carrier).reshape(count, SAMPLES_PER_PERIOD), axis=1)
+
+
+def _windows(phasors):
+    """Mean over the PERIODS periods that end at each period, from the PERIODS-th on."""
+    sums = np.concatenate([[0.0], np.cumsum(phasors)])
+    return (sums[PERIODS:] - sums[:-PERIODS]) / PERIODS
 
 
 def _plateaus(time, envelope):
-    """(start, stop) of every step of the stepped envelope, in time order."""
+    """(start, stop, level) of every step of the stepped envelope, in time order."""
     change = np.flatnonzero(np.abs(np.diff(envelope)) > 1e-9 * max(np.max(np.abs(envelope)), 1e-12))
     edges = [0] + list(change + 1) + [time.size]
     plateaus = []
@@ -129,11 +155,10 @@ def _plateaus(time, envelope):
 
 def read_sweep(path):
     plots = raw.read(path)
-    transients = [plot for plot in plots if plot.names[0].lower() == "time"]
     small_signal = [plot for plot in plots if plot.names[0].lower() == "frequency"]
-    if len(transients) != 1 or len(small_signal) != 1:
+    if len(small_signal) != 1:
         raise MeasureError(f"{path}: a sweep holds one ac plot and one transient plot "
-                           f"(found {len(small_signal)} and {len(transients)})")
+                           f"(found {len(small_signal)} ac plots)")
     probe = small_signal[0]
     frequency = probe.scale.real
     index = int(np.argmin(np.abs(frequency - FREQUENCY)))
@@ -141,28 +166,49 @@ def read_sweep(path):
         raise MeasureError(f"{path}: the ac plot has no point at {FREQUENCY / 1e9:g} GHz")
     z_out = complex(probe.vector(NODES["output"])[index])
 
-    time, saved = raw.transient(path, list(NODES.values()))
+    time, saved = raw.transient(path, list(NODES.values()), plots)
     vectors = {name: saved[node] for name, node in NODES.items()}
 
-    # steps long enough for a settled window
-    window = PERIODS / FREQUENCY
+    # steps long enough for two windows after the least settling time
+    period = 1.0 / FREQUENCY
+    earliest = 2 * PERIODS + int(math.ceil(SETTLE / period))
     plateaus = [p for p in _plateaus(time, vectors["envelope"]) if p[2] > 0.0]
-    short = [p for p in plateaus if p[1] - p[0] < window + SETTLE]
+    short = [p for p in plateaus if p[1] - p[0] < earliest * period]
     if short or len(plateaus) < 4:
-        raise MeasureError(f"{path}: needs at least 4 steps of {(window + SETTLE) * 1e9:.3g} ns or "
-                           f"more (found {len(plateaus)}, {len(short)} short); truncated file?")
-    amplitudes = [p[2] for p in plateaus]
-    if len(set(np.round(amplitudes, 12))) != len(amplitudes):
-        raise MeasureError(f"{path}: two steps share one amplitude")
+        raise MeasureError(f"{path}: needs at least 4 steps of {earliest * period * 1e9:.3g} "
+                           f"ns or more (found {len(plateaus)}, {len(short)} short); "
+                           f"truncated file?")
+    amplitudes = np.array([p[2] for p in plateaus])
+    if np.any(np.diff(amplitudes) <= 0.0):
+        raise MeasureError(f"{path}: steps out of order (each step must rise above the "
+                           f"one before)")
 
-    phasors = {name: np.array([_phasor(time, vectors[name], stop) for _, stop, _ in plateaus])
-               for name in ("source", "gate_main", "gate_aux", "output")}
-    if np.any(np.abs(phasors["output"]) == 0.0):
-        raise MeasureError(f"{path}: no output at {FREQUENCY / 1e9:g} GHz")
+    # Each step is read at the first window that agrees with the window before
+    # it within SETTLED_PCT, or at its end; its settling is that change.
+    names = ("source", "gate_main", "gate_aux", "output")
+    phasors = {name: [] for name in names}
+    settling, read_at = [], []
+    for begin, stop, _ in plateaus:
+        count = int((stop - begin) * FREQUENCY * (1 + 1e-9))
+        windows = {name: _windows(_periods(time, vectors[name], stop, count)) for name in names}
+        output = windows["output"]
+        if np.any(output == 0.0):
+            raise MeasureError(f"{path}: no output at {FREQUENCY / 1e9:g} GHz")
+        change = 100.0 * np.abs(output[PERIODS:] - output[:-PERIODS]) / np.abs(output[PERIODS:])
+        candidates = np.arange(earliest - 2 * PERIODS, change.size)
+        settled = candidates[change[candidates] <= SETTLED_PCT]
+        read = settled[0] if settled.size else change.size - 1
+        settling.append(change[read])
+        read_at.append(stop - begin - (change.size - 1 - read) * period)
+        for name in names:
+            phasors[name].append(windows[name][read + PERIODS])
+    phasors = {name: np.array(values) for name, values in phasors.items()}
+    settling, read_at = np.array(settling), np.array(read_at)
+
     start = time < plateaus[0][0] + 0.5 * (plateaus[0][1] - plateaus[0][0])
     aux_gate_dc = float(np.mean(vectors["gate_aux"][start]))
     return Sweep(path, phasors["source"] / 2.0, phasors["gate_main"], phasors["gate_aux"],
-                 phasors["output"], aux_gate_dc, z_out)
+                 phasors["output"], settling, read_at, aux_gate_dc, z_out)
 
 
 #==============================================================================
@@ -177,6 +223,14 @@ class Model:
     residual: float = 0.0                          # rms relative error at the sweep points
     sweeps: int = 1
     span: float = math.inf                         # largest identified input wave (V)
+    held_back: dict = field(default_factory=dict)  # order -> rms error on held-back steps
+    settle_pct: float = 0.0                        # worst step's settling over the sweeps
+    read_ns: float = 0.0                           # latest read after a step's start
+    levels: np.ndarray = field(default_factory=lambda: np.zeros(0))  # nominal steps' |wave| (V)
+
+    @property
+    def order(self):
+        return self.input_main.order
 
     def gates(self, wave):
         return self.input_main(wave), self.input_aux(wave)
@@ -199,6 +253,10 @@ class Model:
             "residual": self.residual,
             "sweeps": self.sweeps,
             "span": self.span,
+            "held_back": {str(order): error for order, error in self.held_back.items()},
+            "settle_pct": self.settle_pct,
+            "read_ns": self.read_ns,
+            "levels": list(self.levels),
         }
 
     @classmethod
@@ -209,39 +267,40 @@ class Model:
                        complex(*data["z_out"]),
                        {name: (Polynomial.from_list(entry["coefficients"]), entry["gate"])
                         for name, entry in data["sections"].items()},
-                       float(data["residual"]), int(data["sweeps"]), float(data["span"]))
-        except (KeyError, TypeError, ValueError) as error:
+                       float(data["residual"]), int(data["sweeps"]), float(data["span"]),
+                       {int(order): float(error) for order, error in data["held_back"].items()},
+                       float(data["settle_pct"]), float(data["read_ns"]),
+                       np.array(data["levels"], dtype=float))
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise MeasureError(f"not a model file ({error})") from None
 
 
-def identify(sweeps, order=None):
-    """Fit the blocks. With sweeps at aux off, the stage is split into its sections."""
-    sweeps = sorted(sweeps, key=lambda sweep: (not sweep.aux_on, sweep.path))
-    on = [sweep for sweep in sweeps if sweep.aux_on]
-    if len(on) != 1:
-        raise MeasureError(f"exactly one sweep must have the aux section biased "
-                           f"(found {len(on)} of {len(sweeps)})")
-    nominal = on[0]
-    if order is None:
-        order = 7 if nominal.steps >= 8 else 5
-    if nominal.steps < (order + 1) // 2 + 2:
-        raise MeasureError(f"{nominal.path}: {nominal.steps} steps are too few for order {order}")
-    z_out = nominal.z_out
+def held_back(steps):
+    """Step indices left out of the order's trial fits: every third, never an end."""
+    return np.array([index for index in range(1, steps - 1) if index % HOLD_EVERY == 1], dtype=int)
 
-    input_main = Polynomial.fit(nominal.source, nominal.gate_main, order)
-    input_aux = Polynomial.fit(nominal.source, nominal.gate_aux, order)
+
+def _fit(sweeps, order, keep):
+    """Input blocks on the nominal sweep and sections over every sweep, at keep's steps.
+
+    An aux section at zero bias is taken to pass no current; its small gate
+    coupling would be collinear with the main section's linear term.
+    """
+    nominal = sweeps[0]
+    used = keep(nominal)
+    input_main = Polynomial.fit(nominal.source[used], nominal.gate_main[used], order)
+    input_aux = Polynomial.fit(nominal.source[used], nominal.gate_aux[used], order)
 
     # sections: one weighted least-squares problem over every sweep
-    # An aux section at zero bias is taken to pass no current; its small gate
-    # coupling would be collinear with the main section's linear term.
     terms = (order + 1) // 2
-    split = any(not sweep.aux_on for sweep in sweeps)
+    split = len(sweeps) > 1
     rows, targets = [], []
     for sweep in sweeps:
-        current = sweep.output / sweep.z_out
-        block = basis(sweep.gate_main, order)
+        used = keep(sweep)
+        current = sweep.output[used] / sweep.z_out
+        block = basis(sweep.gate_main[used], order)
         if split:
-            aux = basis(sweep.gate_aux, order) if sweep.aux_on else np.zeros_like(block)
+            aux = basis(sweep.gate_aux[used], order) if sweep.aux_on else np.zeros_like(block)
             block = np.hstack([block, aux])
         weights = 1.0 / np.abs(current)
         rows.append(block * weights[:, None])
@@ -252,9 +311,70 @@ def identify(sweeps, order=None):
                     "aux": (Polynomial(solution[terms:]), "aux")}
     else:
         sections = {"stage": (Polynomial(solution), "stage")}
+    return Model(input_main, input_aux, nominal.z_out, sections, sweeps=len(sweeps),
+                 span=float(np.max(np.abs(nominal.source))))
 
-    model = Model(input_main, input_aux, z_out, sections, sweeps=len(sweeps),
-                  span=float(np.max(np.abs(nominal.source))))
+
+def _errors(fitted, sweeps, chosen):
+    """Relative errors of each block at the chosen steps of every sweep."""
+    nominal = sweeps[0]
+    used = chosen(nominal)
+    errors = [fitted.input_main(nominal.source[used]) / nominal.gate_main[used] - 1.0,
+              fitted.input_aux(nominal.source[used]) / nominal.gate_aux[used] - 1.0]
+    for sweep in sweeps:
+        used = chosen(sweep)
+        current = sum(polynomial(sweep.gate_aux[used] if gate == "aux" else sweep.gate_main[used])
+                      for name, (polynomial, gate) in fitted.sections.items()
+                      if gate != "aux" or sweep.aux_on)
+        errors.append(current * sweep.z_out / sweep.output[used] - 1.0)
+    return np.concatenate(errors)
+
+
+def choose_order(sweeps):
+    """{order: rms error on the held-back steps} for every order the rest can fit."""
+    def training(sweep):
+        return np.setdiff1d(np.arange(sweep.steps), held_back(sweep.steps))
+
+    def testing(sweep):
+        return held_back(sweep.steps)
+
+    fewest = min(training(sweep).size for sweep in sweeps)
+    errors = {}
+    for order in ORDERS:
+        if (order + 1) // 2 >= fewest:
+            continue
+        trial = _fit(sweeps, order, training)
+        errors[order] = float(np.sqrt(np.mean(np.abs(_errors(trial, sweeps, testing)) ** 2)))
+    return errors
+
+
+def identify(sweeps, order=None):
+    """Fit the blocks. With sweeps at aux off, the stage is split into its sections.
+
+    Unless given, the order is the one with the least error on steps held back
+    from trial fits; the model is then fitted on every step at that order.
+    """
+    sweeps = sorted(sweeps, key=lambda sweep: (not sweep.aux_on, sweep.path))
+    on = [sweep for sweep in sweeps if sweep.aux_on]
+    if len(on) != 1:
+        raise MeasureError(f"exactly one sweep must have the aux section biased "
+                           f"(found {len(on)} of {len(sweeps)})")
+    nominal = on[0]
+    errors = {}
+    if order is None:
+        if min(sweep.steps for sweep in sweeps) >= DENSE_STEPS:
+            errors = choose_order(sweeps)
+            order = min(errors, key=errors.get)
+        else:
+            order = SHORT_ORDER
+    if nominal.steps < (order + 1) // 2 + 2:
+        raise MeasureError(f"{nominal.path}: {nominal.steps} steps are too few for order {order}")
+
+    model = _fit(sweeps, order, lambda sweep: np.arange(sweep.steps))
+    model.held_back = errors
+    model.settle_pct = max(sweep.settle_pct for sweep in sweeps)
+    model.read_ns = max(sweep.read_ns for sweep in sweeps)
+    model.levels = np.abs(nominal.source)
     predicted = model(nominal.source)
     model.residual = float(np.sqrt(np.mean(np.abs(predicted / nominal.output - 1.0) ** 2)))
     return model
@@ -331,8 +451,13 @@ def describe(model, stream):
         terms = "  ".join(f"c{2 * k + 1}={value.real:+.5g}{value.imag:+.5g}j"
                           for k, value in enumerate(polynomial.coefficients))
         print(f"# {name:<10} {terms}", file=stream)
-    print(f"# fit residual {100 * model.residual:.3g} % rms over {model.sweeps} sweep(s)",
-          file=stream)
+    if model.held_back:
+        trials = "  ".join(f"{order}: {100 * error:.3g} %"
+                           for order, error in sorted(model.held_back.items()))
+        print(f"# held-back error by order  {trials}", file=stream)
+    print(f"# order {model.order}, fit residual {100 * model.residual:.3g} % rms over "
+          f"{model.sweeps} sweep(s), worst step settling {model.settle_pct:.3g} %, read by "
+          f"{model.read_ns:.3g} ns", file=stream)
 
 
 def _parse(argv):
@@ -341,27 +466,29 @@ def _parse(argv):
         description="Identify the complex-baseband model from stepped-amplitude sweeps "
                     "and print its IMD3 at 1 dBm per tone.")
     parser.add_argument("sweeps", nargs="+", help="ngspice raw files, one per sweep, any order")
-    parser.add_argument("--order", type=int, help="odd polynomial order (default 7, or 5 "
-                                                  "for sweeps of fewer than 8 steps)")
+    parser.add_argument("--order", type=int, help="odd polynomial order (default: chosen on "
+                                                  "held-back steps, or 5 for sweeps of fewer "
+                                                  "than 8 steps)")
     parser.add_argument("--save", help="write the identified model to this JSON file")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     arguments = _parse(argv)
-    try:
+
+    def measure():
         model = identify([read_sweep(path) for path in arguments.sweeps], arguments.order)
         figures = predict(model)
+        figures["step_settle_pct"] = model.settle_pct
+        figures["step_read_ns"] = model.read_ns
         if arguments.save:
             with open(arguments.save, "w") as stream:
                 json.dump(model.to_dict(), stream, indent=1)
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"model: error: {error}", file=sys.stderr)
-        return 1
-    describe(model, sys.stdout)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        text = io.StringIO()
+        describe(model, text)
+        return text.getvalue(), figures
+
+    return run_command("model", measure)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ SIGNOFF_DIR and SIGNOFF_CORNER set. Each simulation gets its own folder under
 SIGNOFF_DIR and one ngspice thread.
 """
 
+import io
 import json
 import math
 import os
@@ -18,24 +19,35 @@ from pathlib import Path
 
 import numpy as np
 
-from ustpa import MeasureError, evm, model, twotone
+from ustpa import MeasureError, evm, model, run_command, twotone
 
 ROOT = Path.cwd()
 JOBS = 3
 TYPICAL = "tt_3v3_27"
 AUX_STEP = 0.010
 
-# Source emf of each step (V) and step lengths (ns). The full sweep is scaled
-# at each corner to end 25 % above the OFDM record's peak, which lies above the
-# two-tone peak: a sweep far into compression bends the seventh-order fit and
-# moved IMD3 by 1.6 dB at ff_3v6_m20. The short sweep stops near 1.5 times the
+# Full sweep (source emf, V): DENSE_STEPS even steps up to DENSE_REACH times
+# the two-tone envelope peak, estimated from the corner's small-signal gain,
+# then steps at the same spacing to FULL_MARGIN above the OFDM record's peak.
+# A sweep far into compression bends the fit and moved IMD3 by 1.6 dB at
+# ff_3v6_m20. The short sweep of the mismatch samples stops near 1.5 times the
 # two-tone peak, where a fifth-order fit is steadiest.
-FULL_STEPS = [0.02, 0.11, 0.22, 0.33, 0.44, 0.56, 0.70, 0.85, 1.0]
+FIRST_STEP  = 0.005
+DENSE_STEPS = 10
+DENSE_REACH = 1.5
 FULL_MARGIN = 1.25
 SHORT_SWEEP = [0.005, 0.04, 0.08, 0.12, 0.16]
-FIRST_NS = 8.0
-FULL_STEP_NS = 10.0
-SHORT_STEP_NS = 7.0
+
+# Step lengths (ns) and largest time steps. Each step is read once its output
+# has settled, which took up to 7 ns at the slow corners. The short sweep's
+# 10 ps time step gave the same IMD3 within 0.1 dB as 5 ps on five fixed
+# seeds at tt_3v3_27 and ss_3v0_85.
+FIRST_NS        = 8.0
+STEP_NS         = 8.0
+TIME_STEP       = "5p"
+SHORT_TIME_STEP = "10p"
+
+BIAS = {"vb_main_v": "v(xdut.vb_main)", "vb_aux_v": "v(xdut.vb_aux)"}
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -134,40 +146,55 @@ def gain_deck():
     return _deck("ustpa model small-signal gain", 0.0, body)
 
 
-def full_sweep():
-    """Step amplitudes (emf, V) that end FULL_MARGIN above the OFDM record's peak."""
-    _, log = run_all({"gain": (gain_deck(), "run.log")})["gain"]
-    gain = _logged(log, "s21")
+def envelope_peak(gain):
+    """Two-tone envelope peak (source emf, V) at the target tone power and gain."""
+    tone = math.sqrt(2.0 * model.LOAD * 10 ** (model.TARGET_DBM / 10) * 1e-3)
+    return 2.0 * 2.0 * tone / gain
+
+
+def full_sweep(gain):
+    """Step amplitudes (emf, V): dense to DENSE_REACH times the two-tone peak, then on."""
     wave, _ = evm.record()
     peak_over_rms = float(np.max(np.abs(wave)) / np.sqrt(np.mean(np.abs(wave) ** 2)))
     output_peak = math.sqrt(2.0 * model.LOAD * 10 ** (evm.TARGET_DBM / 10) * 1e-3) * peak_over_rms
     top = FULL_MARGIN * 2.0 * output_peak / gain
-    return [round(fraction * top, 5) for fraction in FULL_STEPS]
+    spacing = DENSE_REACH * envelope_peak(gain) / DENSE_STEPS
+    amplitudes = [FIRST_STEP] + [spacing * step for step in range(1, DENSE_STEPS + 1)]
+    while amplitudes[-1] + 1.5 * spacing < top:
+        amplitudes.append(amplitudes[-1] + spacing)
+    if top > amplitudes[-1]:
+        amplitudes.append(top)
+    return [round(amplitude, 5) for amplitude in amplitudes]
 
 
-def sweep_deck(aux_shift, amplitudes):
-    step = FULL_STEP_NS if len(amplitudes) > len(SHORT_SWEEP) else SHORT_STEP_NS
+def small_signal_gain():
+    _, log = run_all({"gain": (gain_deck(), "run.log")})["gain"]
+    return _logged(log, "s21")
+
+
+def sweep_deck(aux_shift, amplitudes, step_ns, time_step=TIME_STEP):
+    """Stepped 2.44 GHz sweep, the first step FIRST_NS long and the rest step_ns each."""
     times, points = 0.0, []
     for index, amplitude in enumerate(amplitudes):
-        length = FIRST_NS if index == 0 else step
+        length = FIRST_NS if index == 0 else step_ns
         points += [f"{times:g}n {amplitude:g}", f"{times + length:g}n {amplitude:g}"]
         times += length
+    recorded = " ".join(model.NODES.values())
+    echoes = "".join(f"let {name} = {node}\necho \"{name} = $&{name}\"\n"
+                     for name, node in BIAS.items())
     body = (f"Venv env 0 pwl({' '.join(points)})\n"
             "Bsrc src 0 v = v(env)*sin(2*pi*2.44e9*time)\n"
-            ".save v(rf_out) v(src) v(env) v(xdut.xrf.g_main) v(xdut.xrf.g_aux) v(xdut.vb_main) v(xdut.vb_aux)\n"
+            f".save {recorded} {' '.join(BIAS.values())}\n"
             ".control\n"
             "op\n"
-            "let vb_main_v = v(xdut.vb_main)\n"
-            "let vb_aux_v = v(xdut.vb_aux)\n"
-            "echo \"vb_main_v = $&vb_main_v\"\n"
-            "echo \"vb_aux_v = $&vb_aux_v\"\n"
+            f"{echoes}"
             "set appendwrite\n"
             "alter @iprobe[acmag] = 1\n"
             "ac lin 1 2.44e9 2.44e9\n"
-            "write sweep.raw v(rf_out)\n"
+            f"write sweep.raw {model.NODES['output']}\n"
             "alter @iprobe[acmag] = 0\n"
-            f"tran 5p {times:g}n 0 5p\n"
-            "write sweep.raw v(rf_out) v(src) v(env) v(xdut.xrf.g_main) v(xdut.xrf.g_aux)\n"
+            f"tran {time_step} {times:g}n 0 {time_step}\n"
+            f"write sweep.raw {recorded}\n"
             ".endc\n")
     return _deck("ustpa model sweep", aux_shift, body)
 
@@ -243,17 +270,30 @@ def _split_model(runs):
     return identified
 
 
+def _sweep_figures(identified, predicted):
+    """Order, fit and the steps inside DENSE_REACH times the two-tone envelope peak."""
+    tone = 10 ** (predicted["pin_tone_dbm"] / 20) * math.sqrt(2.0 * model.LOAD * 1e-3)
+    inside = np.count_nonzero(identified.levels <= DENSE_REACH * 2.0 * tone * (1 + 1e-9))
+    return {
+        "order": identified.order,
+        "fit_residual_pct": 100.0 * identified.residual,
+        "steps_in_envelope": inside,
+    }
+
+
 SPLIT_SWEEPS = {"sweep_nominal": 0.0, "sweep_aux_off": -1.0}
 
 
 def identify_bench():
     """A fresh identification alone, for make model and make evm."""
-    amplitudes = full_sweep()
-    runs = run_all({name: (sweep_deck(shift, amplitudes), "sweep.raw")
+    amplitudes = full_sweep(small_signal_gain())
+    runs = run_all({name: (sweep_deck(shift, amplitudes, STEP_NS), "sweep.raw")
                     for name, shift in SPLIT_SWEEPS.items()})
     identified = _split_model(runs)
     figures = model.predict(identified)
-    figures["fit_residual_pct"] = 100.0 * identified.residual
+    figures.update(_sweep_figures(identified, figures))
+    figures["step_settle_pct"] = identified.settle_pct
+    figures["step_read_ns"] = identified.read_ns
     figures.update(_evm(identified))
     return identified, figures
 
@@ -264,22 +304,24 @@ def model_bench():
     if os.environ.get("SIGNOFF_CORNER") == TYPICAL:
         cases.update({"aux_plus": AUX_STEP, "aux_minus": -AUX_STEP})
 
-    amplitudes = full_sweep()
-    jobs = {name: (sweep_deck(shift, amplitudes), "sweep.raw")
+    amplitudes = full_sweep(small_signal_gain())
+    jobs = {name: (sweep_deck(shift, amplitudes, STEP_NS), "sweep.raw")
             for name, shift in SPLIT_SWEEPS.items()}
     for case, shift in cases.items():
         jobs[f"twotone_{case}"] = (twotone_deck(shift), "twotone.raw")
         if case != "nominal":
-            jobs[f"sweep_{case}"] = (sweep_deck(shift, SHORT_SWEEP), "sweep.raw")
+            jobs[f"sweep_{case}"] = (sweep_deck(shift, amplitudes, STEP_NS), "sweep.raw")
     runs = run_all(jobs)
     nominal = _split_model(runs)
     figures = {}
-    errors = []
+    errors, settling, reads = [], [nominal.settle_pct], [nominal.read_ns]
     for case in cases:
         if case == "nominal":
             identified = nominal
         else:
             identified = model.identify([model.read_sweep(runs[f"sweep_{case}"][0])])
+            settling.append(identified.settle_pct)
+            reads.append(identified.read_ns)
         predicted = model.predict(identified)
         transistors = twotone.measure(runs[f"twotone_{case}"][0], (2.40e9, 2.48e9))
 
@@ -295,44 +337,50 @@ def model_bench():
         figures[f"imd3_tr_hi_dbc{suffix}"] = transistors["imd3_hi_dbc"]
         figures[f"pout_tr_dbm{suffix}"] = level
         figures[f"imd3_case_err_db{suffix}"] = error
+        figures[f"order{suffix}"] = identified.order
         if case == "nominal":
             figures["imd3_in_dbc"] = predicted["imd3_in_dbc"]
-            figures["fit_residual_pct"] = 100.0 * identified.residual
+            figures.update(_sweep_figures(identified, predicted))
     figures["imd3_err_db"] = max(errors)
+    figures["step_settle_pct"] = max(settling)
+    figures["step_read_ns"] = max(reads)
     figures.update(_evm(nominal))
     return nominal, figures
 
 
 def mismatch_bench():
     """One sample: its own bias and its own identification from one short sweep."""
-    runs = run_all({"sweep": (sweep_deck(0.0, SHORT_SWEEP), "sweep.raw")})
+    deck = sweep_deck(0.0, SHORT_SWEEP, STEP_NS, SHORT_TIME_STEP)
+    runs = run_all({"sweep": (deck, "sweep.raw")})
     path, log = runs["sweep"]
     identified = model.identify([model.read_sweep(path)])
     predicted = model.predict(identified)
-    return identified, {
+    figures = {
         "imd3_dbc": predicted["imd3_dbc"],
         "fit_residual_pct": 100.0 * identified.residual,
-        "vb_main_v": _logged(log, "vb_main_v"),
-        "vb_aux_v": _logged(log, "vb_aux_v"),
+        "step_settle_pct": identified.settle_pct,
+        "step_read_ns": identified.read_ns,
     }
+    figures.update({name: _logged(log, name) for name in BIAS})
+    return identified, figures
+
+
+BENCHES = {"model": model_bench, "identify": identify_bench, "mismatch": mismatch_bench}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"model": model_bench, "identify": identify_bench,
-               "mismatch": mismatch_bench}
-    if len(argv) != 1 or argv[0] not in benches:
-        print(f"usage: python -m ustpa.modelbench {{{','.join(benches)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m ustpa.modelbench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        identified, figures = benches[argv[0]]()
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"modelbench: error: {error}", file=sys.stderr)
-        return 1
-    model.describe(identified, sys.stdout)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+    def measure():
+        identified, figures = BENCHES[argv[0]]()
+        text = io.StringIO()
+        model.describe(identified, text)
+        return text.getvalue(), figures
+
+    return run_command("modelbench", measure)
 
 
 if __name__ == "__main__":

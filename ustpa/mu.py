@@ -43,7 +43,7 @@ def _check_lines(path):
         raise MeasureError(f"{path}: no data lines")
 
 
-def _network(path):
+def read_network(path):
     _check_lines(path)
     try:
         with warnings.catch_warnings():
@@ -66,7 +66,7 @@ def mu_factor(s):
 
 
 def measure(path, fmin=0.1e9, fmax=10e9):
-    network = _network(path)
+    network = read_network(path)
     frequency = network.f
     inside = (frequency >= fmin * (1 - 1e-9)) & (frequency <= fmax * (1 + 1e-9))
     if not inside.any():

@@ -194,12 +194,15 @@ def _ascii_values(content, position, points, variables, is_complex, path):
     return data, end
 
 
-def transient(path, nodes):
+def transient(path, nodes, plots=None):
     """Time and the named vectors of the file's transient plot, checked.
 
-    Equal time stamps would stop a spline, so only the last of each is kept.
+    A caller that has read the file already passes its plots, so that the
+    file is read once. Equal time stamps would stop a spline, so only the
+    last of each is kept.
     """
-    plots = [plot for plot in read(path) if plot.names[0].lower() == "time"]
+    plots = read(path) if plots is None else plots
+    plots = [plot for plot in plots if plot.names[0].lower() == "time"]
     if len(plots) != 1:
         raise RawError(f"{path}: expected one transient plot (found {len(plots)})")
     plot = plots[0]

@@ -15,7 +15,7 @@ GRID_POINTS = 2048
 BIN_TOLERANCE = 1e-6
 
 
-def _bin(frequency, window):
+def tone_bin(frequency, window):
     position = frequency * window
     index = round(position)
     if abs(position - index) > BIN_TOLERANCE * max(1.0, position):
@@ -28,8 +28,26 @@ def _dbm(amplitude, load):
     return 10.0 * math.log10(amplitude ** 2 / (2.0 * load) / 1e-3)
 
 
-def measure(path, tones, node="v(rf_out)", load=50.0, target=1.05, beats=1):
-    """Tone powers and third-order products over the last beats of a transient."""
+def spectrum(time, signal, window, highest):
+    """One-sided spectrum (peak volts per bin) of the last window of a record.
+
+    The record is resampled by a cubic spline onto a uniform grid fine enough
+    for the highest bin of interest and for the simulator's own points.
+    """
+    start = time[-1] - window
+    first = max(int(np.searchsorted(time, start, side="right")) - 2, 0)
+    points = GRID_POINTS
+    while points < 4 * highest or points < 2 * (time.size - first):
+        points *= 2
+    grid = start + window * np.arange(points) / points
+    return 2.0 * np.fft.rfft(CubicSpline(time[first:], signal[first:])(grid)) / points
+
+
+def measure(path, tones, node="v(rf_out)", load=50.0, target=1.05, beats=1, record=None):
+    """Tone powers and third-order products over the last beats of a transient.
+
+    record, when given, is the (time, signal) pair already read from path.
+    """
     lower, upper = sorted(float(tone) for tone in tones)
     if lower <= 0.0 or upper == lower or 2.0 * lower <= upper:
         raise MeasureError(f"tones must be distinct and the lower product above 0 Hz "
@@ -41,33 +59,25 @@ def measure(path, tones, node="v(rf_out)", load=50.0, target=1.05, beats=1):
     window = int(beats) / (upper - lower)
 
     # load and check the record
-    time, vectors = raw.transient(path, [node])
-    signal = vectors[node]
+    if record is None:
+        time, vectors = raw.transient(path, [node])
+        record = (time, vectors[node])
+    time, signal = record
 
     # last beats, one window
     stop = time[-1]
-    start = stop - window
-    if time[0] > start + 1e-9 * window:
+    if time[0] > stop - window + 1e-9 * window:
         read = "one beat" if beats == 1 else f"{int(beats)} beats"
         raise MeasureError(f"{path}: covers {(stop - time[0]) * 1e9:.4g} ns, "
                            f"less than {read} of {window * 1e9:.4g} ns")
     bins = {
-        "lo": _bin(lower, window),
-        "hi": _bin(upper, window),
-        "imd_lo": _bin(2.0 * lower - upper, window),
-        "imd_hi": _bin(2.0 * upper - lower, window),
+        "lo": tone_bin(lower, window),
+        "hi": tone_bin(upper, window),
+        "imd_lo": tone_bin(2.0 * lower - upper, window),
+        "imd_hi": tone_bin(2.0 * upper - lower, window),
     }
-
-    # uniform grid
-    first = max(int(np.searchsorted(time, start, side="right")) - 2, 0)
-    window_samples = time.size - first
-    points = GRID_POINTS
-    while points < 4 * bins["imd_hi"] or points < 2 * window_samples:
-        points *= 2
-    spline = CubicSpline(time[first:], signal[first:])
-    grid = start + window * np.arange(points) / points
-    spectrum = np.fft.rfft(spline(grid)) / points
-    amplitude = {name: 2.0 * abs(spectrum[index]) for name, index in bins.items()}
+    lines = spectrum(time, signal, window, bins["imd_hi"])
+    amplitude = {name: abs(lines[index]) for name, index in bins.items()}
     for name, value in amplitude.items():
         if value == 0.0:
             raise MeasureError(f"{path}: no signal at the {name} bin")

@@ -27,13 +27,18 @@ def aux_section(gate_voltage):
     return 0.01 * gate_voltage * (1.0 + (3.0 + 1.0j) * np.abs(gate_voltage) ** 2)
 
 
-def write_sweep(path, aux_on=True, steps=STEPS, step=8e-9, truncate=None, binary=True):
-    """A stepped sweep whose phasors follow the blocks above exactly."""
+def write_sweep(path, aux_on=True, steps=STEPS, step=8e-9, truncate=None, binary=True,
+                tail=0.0):
+    """A stepped sweep whose phasors follow the blocks above exactly.
+
+    tail > 0 adds a decaying part of that size (5 ns time constant) to the
+    drive after every step, as a circuit that has not settled would show.
+    """
     time = np.arange(0.0, len(steps) * step, 2.5e-12)
     time = time + 0.8e-12 * np.sin(7.3 * np.arange(time.size))     # uneven steps
     index = np.minimum((time / step).astype(int), len(steps) - 1)
     envelope = np.asarray(steps)[index]
-    wave = -0.5j * envelope
+    wave = -0.5j * envelope * (1.0 + tail * np.exp(-(time - index * step) / 5e-9))
     gate_main = gate(wave)
     gate_aux = 0.97 * gate(wave)
     current = main_section(gate_main) + (aux_section(gate_aux) if aux_on else 0.0)
@@ -201,3 +206,60 @@ def test_sweep_without_small_signal_plot_fails(tmp_path):
     content = path.read_bytes()
     path.write_bytes(content[content.index(b"Title", 10):])
     assert_fails(run_module("ustpa.model", path), "ac plot")
+
+
+def test_settled_sweep_reads_as_settled(tmp_path):
+    sweep = model.read_sweep(write_sweep(tmp_path / "settled.raw"))
+    assert sweep.settling.size == len(STEPS)
+    assert sweep.settle_pct < 1e-3
+    assert sweep.read_ns < 6.0
+
+
+def test_unsettled_sweep_is_flagged_by_its_settling(tmp_path):
+    sweep = model.read_sweep(write_sweep(tmp_path / "unsettled.raw", tail=0.02))
+    assert sweep.settle_pct > 0.02
+    assert sweep.read_ns == pytest.approx(8.0, abs=0.5)
+    identified = model.identify([sweep])
+    assert identified.settle_pct == pytest.approx(sweep.settle_pct)
+    result = run_module("ustpa.model", tmp_path / "unsettled.raw")
+    assert result.returncode == 0, result.stderr
+    settle = [line for line in result.stdout.splitlines() if line.startswith("step_settle_pct")]
+    assert len(settle) == 1 and float(settle[0].split("=")[1]) > 0.02
+    assert "imd3_dbc = " in result.stdout
+
+
+def test_sweep_out_of_order_is_refused(tmp_path):
+    steps = [STEPS[0], STEPS[2], STEPS[1]] + STEPS[3:]
+    path = write_sweep(tmp_path / "disorder.raw", steps=steps)
+    with pytest.raises(MeasureError, match="out of order"):
+        model.read_sweep(path)
+    assert_fails(run_module("ustpa.model", path), "out of order")
+
+
+def quintic_sweep(aux_on):
+    """Phasors of blocks with fifth-order terms, which no third-order fit follows."""
+    source = np.linspace(0.01, 0.3, 12) * np.exp(0.4j)
+    gate_main = 3.0 * source * (1.0 - 0.8 * np.abs(source) ** 2 + 0.6 * np.abs(source) ** 4)
+    gate_aux = 0.97 * gate_main
+    current = 0.05 * gate_main * (1.0 - 2.0 * np.abs(gate_main) ** 2 + 1.5 * np.abs(gate_main) ** 4)
+    if aux_on:
+        current = current + 0.01 * gate_aux * (1.0 + (3.0 + 1.0j) * np.abs(gate_aux) ** 2)
+    return model.Sweep("on" if aux_on else "off", source, gate_main, gate_aux, Z_OUT * current,
+                       np.zeros(source.size), np.full(source.size, 5e-9), 0.65 if aux_on else 0.0,
+                       Z_OUT)
+
+
+def test_order_is_chosen_on_held_back_steps():
+    held = model.held_back(12)
+    assert 0 not in held and 11 not in held and len(held) >= 3
+    identified = model.identify([quintic_sweep(True), quintic_sweep(False)])
+    assert set(identified.held_back) >= {3, 5, 7}
+    assert identified.held_back[3] > 100 * identified.held_back[5]
+    assert identified.order >= 5
+    assert identified.residual < 1e-6
+
+
+def test_short_sweep_keeps_the_fixed_order(tmp_path):
+    sweep = model.read_sweep(write_sweep(tmp_path / "short.raw", steps=STEPS[:5]))
+    identified = model.identify([sweep])
+    assert identified.order == model.SHORT_ORDER and not identified.held_back

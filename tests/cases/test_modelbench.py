@@ -4,10 +4,11 @@
 
 import os
 
+import numpy as np
 import pytest
 
 from commands import ROOT, assert_fails, run_module
-from ustpa import MeasureError, modelbench
+from ustpa import MeasureError, model, modelbench
 
 
 def test_outside_signoff_fails(monkeypatch):
@@ -24,13 +25,36 @@ def test_unknown_bench_is_refused():
 def test_deck_shifts_only_when_moved(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
-    nominal = modelbench.sweep_deck(0.0, modelbench.SHORT_SWEEP)
-    shifted = modelbench.sweep_deck(0.01, modelbench.SHORT_SWEEP)
+    nominal = modelbench.sweep_deck(0.0, modelbench.SHORT_SWEEP, 7.0)
+    shifted = modelbench.sweep_deck(0.01, modelbench.SHORT_SWEEP, 7.0)
     assert "harness.inc" in nominal and "Vshift" not in nominal
     assert "Vshift" in shifted and ".param aux_shift=0.01" in shifted
     assert "0n 0.005 8n 0.005" in nominal and "36n 0.16)" in nominal
-    full = modelbench.sweep_deck(0.0, [0.1 * step for step in modelbench.FULL_STEPS])
+    full = modelbench.sweep_deck(0.0, [0.002, 0.011, 0.022, 0.033, 0.044, 0.056, 0.07,
+                                       0.085, 0.1], 10.0)
     assert "0n 0.002 8n 0.002" in full and "88n 0.1)" in full
+
+
+def test_deck_saves_and_writes_the_model_nodes(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    deck = modelbench.sweep_deck(0.0, modelbench.SHORT_SWEEP, 7.0).splitlines()
+    saved = next(line for line in deck if line.startswith(".save")).split()[1:]
+    written = [line.split()[2:] for line in deck if line.startswith("write sweep.raw")]
+    assert set(model.NODES.values()) <= set(saved)
+    assert written[0] == [model.NODES["output"]]
+    assert written[1] == list(model.NODES.values())
+    assert "tran 5p 36n 0 5p" in deck
+
+
+def test_dense_sweep_fills_the_two_tone_envelope():
+    gain = 12.0
+    amplitudes = modelbench.full_sweep(gain)
+    peak = modelbench.envelope_peak(gain)
+    inside = [value for value in amplitudes[1:] if value <= 1.5 * peak * (1 + 1e-4)]
+    assert len(inside) >= 8
+    assert all(step > 0 for step in np.diff(amplitudes))
+    assert amplitudes[-1] > 1.5 * peak
 
 
 def test_shifted_top_follows_the_product_top():

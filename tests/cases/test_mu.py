@@ -114,7 +114,7 @@ wrs2p check.s2p
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    network = mu._network(tmp_path / "check.s2p")
+    network = mu.read_network(tmp_path / "check.s2p")
     assert network.f.size == 11
     assert np.allclose(network.s[:, 1, 0], 10 / 3, rtol=1e-5)
     assert np.allclose(network.s[:, 0, 1], 0, atol=1e-9)
