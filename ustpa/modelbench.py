@@ -33,7 +33,7 @@ AUX_STEP = 0.010
 # ff_3v6_m20. The short sweep of the mismatch samples stops near 1.5 times the
 # two-tone peak, where a fifth-order fit is steadiest.
 FIRST_STEP  = 0.005
-DENSE_STEPS = 10
+DENSE_STEPS = 8
 DENSE_REACH = 1.5
 FULL_MARGIN = 1.25
 SHORT_SWEEP = [0.005, 0.04, 0.08, 0.12, 0.16]
@@ -299,7 +299,11 @@ def identify_bench():
 
 
 def model_bench():
-    """Model against transistors at the corner; at tt also with the aux bias moved."""
+    """Model against transistors at the corner; at tt also with the aux bias moved.
+
+    The moved cases are identified from the mismatch samples' short sweep, so
+    they check the identification that the mismatch rows rest on.
+    """
     cases = {"nominal": 0.0}
     if os.environ.get("SIGNOFF_CORNER") == TYPICAL:
         cases.update({"aux_plus": AUX_STEP, "aux_minus": -AUX_STEP})
@@ -310,7 +314,8 @@ def model_bench():
     for case, shift in cases.items():
         jobs[f"twotone_{case}"] = (twotone_deck(shift), "twotone.raw")
         if case != "nominal":
-            jobs[f"sweep_{case}"] = (sweep_deck(shift, amplitudes, STEP_NS), "sweep.raw")
+            jobs[f"sweep_{case}"] = (sweep_deck(shift, SHORT_SWEEP, STEP_NS, SHORT_TIME_STEP),
+                                     "sweep.raw")
     runs = run_all(jobs)
     nominal = _split_model(runs)
     figures = {}
