@@ -46,9 +46,9 @@ def output_dbm(samples, load=LOAD):
     return 10.0 * math.log10(np.mean(np.abs(samples) ** 2) / (2.0 * load) / 1e-3)
 
 
-def scale_for(block, wave, target_dbm):
-    """Input scale that puts the average output power at target_dbm (bisection)."""
-    low, high = 1e-6, 1.0
+def scale_for(block, wave, target_dbm, high=1.0):
+    """Input scale up to high that puts the average output power at target_dbm (bisection)."""
+    low = 1e-6
     if not output_dbm(block(low * wave)) < target_dbm < output_dbm(block(high * wave)):
         raise MeasureError(f"{target_dbm} dBm average output lies outside the model's range")
     for _ in range(80):
@@ -68,11 +68,20 @@ def measure(block, target_dbm=TARGET_DBM, symbols=SYMBOLS, seed=SEED, span=None)
     read outside its fit.
     """
     wave, reference = record(symbols, seed)
-    wave = wave * scale_for(block, wave, target_dbm)
+
+    # A polynomial read far outside its fit overflows, so the search stops at
+    # the scale where the record's peak meets the identified range.
+    unit_peak = float(np.max(np.abs(wave)))
+    bounded = span is not None and math.isfinite(span)
+    high = span / unit_peak if bounded else 1.0
+    try:
+        wave = wave * scale_for(block, wave, target_dbm, high)
+    except MeasureError:
+        if not bounded:
+            raise
+        raise MeasureError(f"the OFDM record at {target_dbm} dBm average output would peak "
+                           f"above the identified range of {span:.4g} V") from None
     peak = float(np.max(np.abs(wave)))
-    if span is not None and peak > span:
-        raise MeasureError(f"the OFDM record peaks at {peak:.4g} V, above the identified "
-                           f"range of {span:.4g} V")
     received = demodulate(block(wave), symbols)
     gain = np.vdot(reference, received) / np.vdot(reference, reference)
     error = received - gain * reference

@@ -153,6 +153,17 @@ a seeded 20 MHz 64-QAM OFDM record at 0 dBm average output. In CI the `model` be
 it with the transistors' two-tone at every corner, and the `mismatch` bench identifies each
 fixed-seed sample's own model from one short sweep of its own circuit.
 
+The model bench's sweep has eight even steps up to 1.5 times the two-tone envelope peak,
+placed from the corner's small-signal gain, and further steps at the same spacing up to 25 %
+above the OFDM record's peak. Every step lasts 8 ns and is read at the first pair of 4-period
+windows, 2 ns or more after the step, whose output phasors agree within 0.02 %. The change at
+that pair is the step's settling, and the worst step's settling is printed and held by the
+own rows model_settling and mismatch_settling. A step that never settles is read at its end,
+so its figure fails the row and the other figures are still printed. The polynomial order
+(3 to 9) is the one with the least error on every third step, held back from trial fits, and
+the model is then fitted on every step at that order. A sweep of fewer than eight steps,
+such as the mismatch samples' five, keeps the fifth order.
+
 ## 3 Tools
 
 The project needs the sign-off command `signoff`, ngspice 45, Magic and netgen, the SKY130 PDK
