@@ -30,22 +30,26 @@ AUX_STEP = 0.010
 # the two-tone envelope peak, estimated from the corner's small-signal gain,
 # then steps at the same spacing to FULL_MARGIN above the OFDM record's peak.
 # A sweep far into compression bends the fit and moved IMD3 by 1.6 dB at
-# ff_3v6_m20. The short sweep of the mismatch samples stops near 1.5 times the
-# two-tone peak, where a fifth-order fit is steadiest.
+# ff_3v6_m20. The mismatch samples' short sweep is scaled the same way but
+# stops at SHORT_REACH, where its fifth-order fit followed the transistors
+# within 0.44 dB at the four corners; at a fixed 0.16 V top step it was 1.1 dB
+# optimistic at ff_3v6_m20.
 FIRST_STEP  = 0.005
 DENSE_STEPS = 8
 DENSE_REACH = 1.5
 FULL_MARGIN = 1.25
-SHORT_SWEEP = [0.005, 0.04, 0.08, 0.12, 0.16]
+SHORT_STEPS = 4
+SHORT_REACH = 1.2
 
-# Step lengths (ns) and largest time steps. Each step is read once its output
-# has settled, which took up to 7 ns at the slow corners. The short sweep's
-# 10 ps time step gave the same IMD3 within 0.1 dB as 5 ps on five fixed
-# seeds at tt_3v3_27 and ss_3v0_85.
-FIRST_NS        = 8.0
-STEP_NS         = 8.0
-TIME_STEP       = "5p"
-SHORT_TIME_STEP = "10p"
+# Step lengths (ns) and largest time step. Each step is read once its output
+# has settled, which took up to 7 ns at the slow corners; the short sweep's
+# larger steps took longer at ss_3v0_m20. On five fixed seeds at tt_3v3_27
+# and ss_3v0_85 a 10 ps time step gave the same IMD3 as 5 ps within 0.10 dB
+# on the full sweep and 0.16 dB on the short one.
+FIRST_NS      = 8.0
+STEP_NS       = 8.0
+SHORT_STEP_NS = 10.0
+TIME_STEP     = "10p"
 
 BIAS = {"vb_main_v": "v(xdut.vb_main)", "vb_aux_v": "v(xdut.vb_aux)"}
 
@@ -165,6 +169,17 @@ def full_sweep(gain):
     if top > amplitudes[-1]:
         amplitudes.append(top)
     return [round(amplitude, 5) for amplitude in amplitudes]
+
+
+def short_sweep(gain):
+    """Step amplitudes (emf, V) of the mismatch samples' sweep."""
+    top = SHORT_REACH * envelope_peak(gain)
+    return [FIRST_STEP] + [round(top * step / SHORT_STEPS, 5)
+                           for step in range(1, SHORT_STEPS + 1)]
+
+
+def short_deck(aux_shift, gain):
+    return sweep_deck(aux_shift, short_sweep(gain), SHORT_STEP_NS)
 
 
 def small_signal_gain():
@@ -299,23 +314,25 @@ def identify_bench():
 
 
 def model_bench():
-    """Model against transistors at the corner; at tt also with the aux bias moved.
+    """Model against transistors at the corner, from the full and the short sweep.
 
-    The moved cases are identified from the mismatch samples' short sweep, so
-    they check the identification that the mismatch rows rest on.
+    The short-sweep case is identified as a mismatch sample is, so it checks
+    the identification that the mismatch rows rest on. At tt the aux bias is
+    also moved either way and identified from short sweeps.
     """
-    cases = {"nominal": 0.0}
+    cases = {"nominal": 0.0, "short": 0.0}
     if os.environ.get("SIGNOFF_CORNER") == TYPICAL:
         cases.update({"aux_plus": AUX_STEP, "aux_minus": -AUX_STEP})
 
-    amplitudes = full_sweep(small_signal_gain())
+    gain = small_signal_gain()
+    amplitudes = full_sweep(gain)
     jobs = {name: (sweep_deck(shift, amplitudes, STEP_NS), "sweep.raw")
             for name, shift in SPLIT_SWEEPS.items()}
     for case, shift in cases.items():
-        jobs[f"twotone_{case}"] = (twotone_deck(shift), "twotone.raw")
+        if case != "short":
+            jobs[f"twotone_{case}"] = (twotone_deck(shift), "twotone.raw")
         if case != "nominal":
-            jobs[f"sweep_{case}"] = (sweep_deck(shift, SHORT_SWEEP, STEP_NS, SHORT_TIME_STEP),
-                                     "sweep.raw")
+            jobs[f"sweep_{case}"] = (short_deck(shift, gain), "sweep.raw")
     runs = run_all(jobs)
     nominal = _split_model(runs)
     figures = {}
@@ -328,7 +345,8 @@ def model_bench():
             settling.append(identified.settle_pct)
             reads.append(identified.read_ns)
         predicted = model.predict(identified)
-        transistors = twotone.measure(runs[f"twotone_{case}"][0], (2.40e9, 2.48e9))
+        bias = "nominal" if case == "short" else case
+        transistors = twotone.measure(runs[f"twotone_{bias}"][0], (2.40e9, 2.48e9))
 
         # compared at the level that the transistors' level loop reached
         level = 0.5 * (transistors["pout_lo_dbm"] + transistors["pout_hi_dbm"])
@@ -337,10 +355,11 @@ def model_bench():
         errors.append(error)
         suffix = "" if case == "nominal" else f"_{case}"
         figures[f"imd3_dbc{suffix}"] = predicted["imd3_dbc"]
-        figures[f"imd3_tr_dbc{suffix}"] = transistors["imd3_dbc"]
-        figures[f"imd3_tr_lo_dbc{suffix}"] = transistors["imd3_lo_dbc"]
-        figures[f"imd3_tr_hi_dbc{suffix}"] = transistors["imd3_hi_dbc"]
-        figures[f"pout_tr_dbm{suffix}"] = level
+        if case != "short":
+            figures[f"imd3_tr_dbc{suffix}"] = transistors["imd3_dbc"]
+            figures[f"imd3_tr_lo_dbc{suffix}"] = transistors["imd3_lo_dbc"]
+            figures[f"imd3_tr_hi_dbc{suffix}"] = transistors["imd3_hi_dbc"]
+            figures[f"pout_tr_dbm{suffix}"] = level
         figures[f"imd3_case_err_db{suffix}"] = error
         figures[f"order{suffix}"] = identified.order
         if case == "nominal":
@@ -355,8 +374,7 @@ def model_bench():
 
 def mismatch_bench():
     """One sample: its own bias and its own identification from one short sweep."""
-    deck = sweep_deck(0.0, SHORT_SWEEP, STEP_NS, SHORT_TIME_STEP)
-    runs = run_all({"sweep": (deck, "sweep.raw")})
+    runs = run_all({"sweep": (short_deck(0.0, small_signal_gain()), "sweep.raw")})
     path, log = runs["sweep"]
     identified = model.identify([model.read_sweep(path)])
     predicted = model.predict(identified)

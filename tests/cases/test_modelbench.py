@@ -25,8 +25,9 @@ def test_unknown_bench_is_refused():
 def test_deck_shifts_only_when_moved(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
-    nominal = modelbench.sweep_deck(0.0, modelbench.SHORT_SWEEP, 7.0)
-    shifted = modelbench.sweep_deck(0.01, modelbench.SHORT_SWEEP, 7.0)
+    steps = [0.005, 0.04, 0.08, 0.12, 0.16]
+    nominal = modelbench.sweep_deck(0.0, steps, 7.0)
+    shifted = modelbench.sweep_deck(0.01, steps, 7.0)
     assert "harness.inc" in nominal and "Vshift" not in nominal
     assert "Vshift" in shifted and ".param aux_shift=0.01" in shifted
     assert "0n 0.005 8n 0.005" in nominal and "36n 0.16)" in nominal
@@ -38,13 +39,21 @@ def test_deck_shifts_only_when_moved(monkeypatch):
 def test_deck_saves_and_writes_the_model_nodes(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
-    deck = modelbench.sweep_deck(0.0, modelbench.SHORT_SWEEP, 7.0).splitlines()
+    deck = modelbench.sweep_deck(0.0, [0.005, 0.04, 0.08, 0.12, 0.16], 7.0).splitlines()
     saved = next(line for line in deck if line.startswith(".save")).split()[1:]
     written = [line.split()[2:] for line in deck if line.startswith("write sweep.raw")]
     assert set(model.NODES.values()) <= set(saved)
     assert written[0] == [model.NODES["output"]]
     assert written[1] == list(model.NODES.values())
-    assert "tran 5p 36n 0 5p" in deck
+    assert "tran 10p 36n 0 10p" in deck
+
+
+def test_benches_step_lengths_and_time_step(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    full = modelbench.sweep_deck(0.0, [0.005, 0.01, 0.02, 0.03], modelbench.STEP_NS)
+    assert "tran 10p 32n 0 10p" in full.splitlines()
+    assert "8n 0.005 8n 0.01 16n 0.01" in full
 
 
 def test_dense_sweep_fills_the_two_tone_envelope():
@@ -84,3 +93,16 @@ def test_failed_simulation_raises(monkeypatch, tmp_path):
     with pytest.raises(MeasureError, match="simulation failed"):
         modelbench.simulate("broken", deck, "never.raw")
     assert os.path.isfile(tmp_path / "broken" / "run.log")
+
+
+def test_short_sweep_follows_the_corner_gain(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    for gain in (10.0, 18.0):
+        amplitudes = modelbench.short_sweep(gain)
+        top = modelbench.SHORT_REACH * modelbench.envelope_peak(gain)
+        assert len(amplitudes) == 5 and amplitudes[0] == modelbench.FIRST_STEP
+        assert amplitudes[-1] == pytest.approx(top, rel=1e-4)
+        assert all(step > 0 for step in np.diff(amplitudes))
+    deck = modelbench.short_deck(0.0, 12.0).splitlines()
+    assert "tran 10p 48n 0 10p" in deck
