@@ -305,3 +305,61 @@ crossings. It is two steps higher at ss_3v0_85, ss_3v0_85_rlo and ss_3v6_85_rlo_
 steps lower at ff_3v6_m20 and ff_3v6_m20_rhi, so the trim's aim of one step is missed at
 those five. The IMD3 against code is flat near its best, and
 the held code costs at most 0.24 dB, against at least 8 dB of margin to the row.
+
+5 Model at the crossings
+========================
+
+The model bench runs at the crossings in ``make crossings``. It identifies the model from
+the full sweep and from the mismatch samples' short sweep and compares each with the
+transistors' two-tone at the same crossing. The run below is the bench alone at commit
+2e6b7eb on 2026-12-21, with the extracted core and trim codes main 8 and aux 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - model IMD3 (dBc)
+     - transistors, worse product (dBc)
+     - error, full sweep (dB)
+     - error, short sweep (dB)
+     - worst settling (%)
+   * - ff_3v0_85
+     - -40.38
+     - -40.16
+     - 0.23
+     - 0.02
+     - 0.0192
+   * - ss_3v0_m20_rlo
+     - -40.16
+     - -40.06
+     - 0.11
+     - 0.19
+     - 0.0189
+   * - ss_3v0_85_rlo
+     - -37.95
+     - -38.09
+     - 0.12
+     - 0.34
+     - 0.0184
+   * - ss_3v6_85_rlo_d162
+     - -37.65
+     - -37.58
+     - 0.09
+     - 0.10
+     - 0.0179
+   * - ss_3v6_85_rlo_d198
+     - -38.44
+     - -38.42
+     - 0.04
+     - 0.18
+     - 0.0178
+   * - ff_3v6_m20_rhi
+     - -38.86
+     - -38.64
+     - 0.24
+     - 0.01
+     - 0.0188
+
+The worse of the two errors is 0.34 dB at most, against the specification's 2 dB. The ninth
+order was chosen at every crossing, every step settled by 6.4 ns, and nine steps lay inside
+1.5 times the two-tone envelope peak.

@@ -122,11 +122,11 @@ main 8 and aux 10, chosen at tt_3v3_27, at every corner.
 4 Electrical characteristics
 ============================
 
-The figures below come from ``.ci/run`` (``make check``) in a fresh clone on 2026-12-21, with
-the power stage and the cascode buffer simulated from their extracted netlists (Magic,
-capacitance only) and the rest from schematics. The sign-off table labels these rows "on the
-schematic" because part of the circuit is still schematic. Rows marked model come from the
-behavioural model identified on the same circuit at the same corner.
+The figures below come from ``signoff run signoff/ustpa.toml`` at commit 2e6b7eb on
+2026-12-21, with the power stage and the cascode buffer simulated from their extracted
+netlists (Magic, capacitance only) and the rest from schematics. The sign-off table labels
+these rows "on the schematic" because part of the circuit is still schematic. Rows marked
+model come from the behavioural model identified on the same circuit at the same corner.
 
 The electrical characteristics at the four signed corners are listed below.
 
@@ -196,21 +196,27 @@ The electrical characteristics at the four signed corners are listed below.
    * - IMD3 on the model (dBc, model)
      - -30 max
      - -40.7
-     - -41.4
-     - -39.1
-     - -39.0
+     - -41.5
+     - -39.2
+     - -38.9
    * - model against transistors (dB, model)
      - 2 max
      - 0.19
-     - 0.08
-     - 0.15
-     - 0.52
+     - 0.44
+     - 0.24
+     - 0.41
+   * - worst step settling of the model sweeps (%, own row)
+     - 0.02 max
+     - 0.0167
+     - 0.0182
+     - 0.0196
+     - 0.0170
    * - EVM, 64-QAM OFDM at 0 dBm (%, model, stretch)
      - 7.94 max
-     - 1.00
-     - 0.93
-     - 1.20
-     - 1.20
+     - 1.03
+     - 0.96
+     - 1.22
+     - 1.23
    * - MGTR improvement over one bias (dB, stretch)
      - 6 min (tt)
      - 0.29
@@ -332,17 +338,44 @@ fast and cold. The held code costs at most 0.24 dB (ff_3v6_m20_rhi).
 
 The model is a memoryless complex-baseband model in three blocks: an input block from the
 source wave to each gate (driver, input transformer and the real gate load), one odd AM-AM
-and AM-PM polynomial to the 7th order for each section, and the small-signal transimpedance
-from the CS drain node to rf_out. It is identified at each corner from two stepped-amplitude
-2.44 GHz sweeps of the whole circuit, one as trimmed and one with the aux gate at about
--0.3 V, and the two sections are fitted together so that their sum reproduces both. The
-sweep is scaled from the corner's small-signal gain to end 25 % above the peak of the OFDM
-record below. The model predicts two-tone IMD3 from the envelope of two equal tones 80 MHz
-apart. Its own IMD3 is read at 1.05 dBm per tone, and the comparison with the transistors
-at the output level that their level loop reached.
+and AM-PM polynomial for each section, and the small-signal transimpedance from the CS drain
+node to rf_out. It is identified at each corner from two stepped-amplitude 2.44 GHz sweeps of
+the whole circuit, one as trimmed and one with the aux gate at about -0.3 V, and the two
+sections are fitted together so that their sum reproduces both. The model predicts two-tone
+IMD3 from the envelope of two equal tones 80 MHz apart. Its own IMD3 is read at 1.05 dBm per
+tone, and the comparison with the transistors at the output level that their level loop
+reached.
+
+Each sweep has eight even steps up to 1.5 times the two-tone envelope peak, placed from the
+corner's small-signal gain, and further steps at the same spacing up to 25 % above the peak
+of the OFDM record below. A step lasts 8 ns and is read at the first pair of 4-period windows,
+2 ns or more after the step, whose output phasors agree within 0.02 %. The order of the
+polynomials (3 to 9) is the one with the least error on every third step, held back from
+trial fits, and the model is then fitted on every step at that order. The identification
+rules are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value
+   * - steps up to 1.5 times the two-tone envelope peak
+     - 8 or more
+   * - step length, time step
+     - 8 ns (short sweep 10 ns), 10 ps
+   * - read window
+     - 4 periods of 2.44 GHz
+   * - settled when two windows agree within
+     - 0.02 % (own rows model_settling, mismatch_settling)
+   * - candidate orders, held-back steps
+     - 3, 5, 7, 9; every third step, never the first or last
+   * - short sweep
+     - four even steps to 1.2 times the envelope peak, fifth order
 
 The table below compares the model with the transistors' two-tone at each corner (model
-bench, ``.ci/run`` on 2026-12-21). The input block's own IMD3 shows the driver's share.
+bench in ``signoff run`` at commit 2e6b7eb, 2026-12-21). The short-sweep column is the same
+comparison for a model identified as a mismatch sample is (section 7), and the input block's
+own IMD3 shows the driver's share.
 
 .. list-table::
    :header-rows: 1
@@ -350,44 +383,91 @@ bench, ``.ci/run`` on 2026-12-21). The input block's own IMD3 shows the driver's
    * - corner
      - model IMD3 (dBc)
      - transistors, lower and upper (dBc)
-     - error (dB)
+     - error, full sweep (dB)
+     - error, short sweep (dB)
      - input block IMD3 (dBc)
-     - fit residual (%)
+     - worst settling (%), read by (ns)
    * - tt_3v3_27
-     - -40.7
-     - -40.7, -40.6
-     - 0.13
+     - -40.70
+     - -40.74, -40.60
+     - 0.11
+     - 0.19
      - -46.4
-     - 0.14
+     - 0.0167, 5.95
    * - ss_3v0_m20
-     - -41.4
-     - -41.7, -41.5
-     - 0.08
+     - -41.47
+     - -41.72, -41.53
+     - 0.05
+     - 0.44
      - -45.1
-     - 0.20
+     - 0.0182, 6.36
    * - ss_3v0_85
-     - -39.1
-     - -39.0, -39.6
-     - 0.15
+     - -39.23
+     - -39.00, -39.59
+     - 0.24
+     - 0.03
      - -45.5
-     - 0.20
+     - 0.0196, 6.36
    * - ff_3v6_m20
-     - -39.0
-     - -39.3, -38.5
-     - 0.52
+     - -38.90
+     - -39.26, -38.51
+     - 0.41
+     - 0.20
      - -49.4
-     - 0.10
+     - 0.0170, 6.77
 
-The model follows the transistors within 0.52 dB at every corner, against the
-specification's 2 dB. Before the main gate took its bias through the input transformer and
-the gate biases were buffered, the stage's bias drifted for tens of nanoseconds after a
-change of drive, and the same bench missed 2 dB at ss_3v0_m20 (2.05 dB) and ff_3v6_m20
-(2.55 dB).
+The model follows the transistors within 0.44 dB at every corner, against the
+specification's 2 dB and an aim of 1 dB. The error on held-back steps fell with every order,
+from 0.87 to 1.09 % at the third to 0.04 to 0.13 % at the ninth, so the ninth order was chosen
+at every corner. The fit residual over every step was 0.02 to 0.07 %.
 
 At tt_3v3_27 the bench also moves the aux gate bias by +10 and -10 mV, identifies each from
-one short sweep as a mismatch sample does, and compares it with the transistors at the same
-bias: errors of 0.10 dB (+10 mV, model -40.53 dBc against -40.65 dBc) and 0.19 dB (-10 mV,
-model -40.28 dBc against -40.48 dBc).
+a short sweep, and compares it with the transistors at the same bias: errors of 0.15 dB
+(+10 mV, model -40.49 dBc against -40.65 dBc) and 0.18 dB (-10 mV, model -40.29 dBc against
+-40.48 dBc).
+
+The same bench at the six range crossings (``signoff sim benches/crossings.toml model``, as
+``make crossings`` runs it, at commit 2e6b7eb on 2026-12-21) gave the errors below, all with
+the ninth order and every step settled by 6.4 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - model IMD3 (dBc)
+     - transistors, worse product (dBc)
+     - error, full sweep (dB)
+     - error, short sweep (dB)
+   * - ff_3v0_85
+     - -40.38
+     - -40.16
+     - 0.23
+     - 0.02
+   * - ss_3v0_m20_rlo
+     - -40.16
+     - -40.06
+     - 0.11
+     - 0.19
+   * - ss_3v0_85_rlo
+     - -37.95
+     - -38.09
+     - 0.12
+     - 0.34
+   * - ss_3v6_85_rlo_d162
+     - -37.65
+     - -37.58
+     - 0.09
+     - 0.10
+   * - ss_3v6_85_rlo_d198
+     - -38.44
+     - -38.42
+     - 0.04
+     - 0.18
+   * - ff_3v6_m20_rhi
+     - -38.86
+     - -38.64
+     - 0.24
+     - 0.01
 
 .. figure:: datasheet_imd3.png
 
@@ -396,7 +476,7 @@ model -40.28 dBc against -40.48 dBc).
 
 The EVM of a seeded 20 MHz 64-QAM OFDM record (64-point FFT, 52 used carriers, 20
 symbols, eight times oversampled) at 0 dBm average output, with the best-fit complex gain
-removed, is 0.93 to 1.20 % on the model over the four corners, against the specification's 7.94 %.
+removed, is 0.96 to 1.23 % on the model over the four corners, against the specification's 7.94 %.
 
 .. figure:: datasheet_evm.png
 
@@ -406,10 +486,12 @@ removed, is 0.93 to 1.20 % on the model over the four corners, against the speci
 ==========
 
 Each of 30 fixed-seed mismatch samples identifies its own model from one short sweep of its
-own circuit, with the section biases that its replica mirrors draw and no offset added.
-The table below gives the model IMD3 over the samples at each corner run (``.ci/run`` on
-2026-12-21). ``make mismatch-corners`` (ss_3v0_m20 and ff_3v6_m20) was not run again after the
-gate bias feeds changed; on the earlier design its worst samples were -41.2 and -41.4 dBc.
+own circuit, with the section biases that its replica mirrors draw and no offset added. The
+short sweep has four even steps up to 1.2 times the two-tone envelope peak, placed from the
+sample's own small-signal gain, and a fifth-order fit. The table below gives the model IMD3
+over the samples at each corner, from ``signoff run`` at commit 2e6b7eb (tt_3v3_27 and
+ss_3v0_85) and from the command of ``make mismatch-corners`` at the same commit (ss_3v0_m20
+and ff_3v6_m20), both on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -422,17 +504,30 @@ gate bias feeds changed; on the earlier design its worst samples were -41.2 and 
    * - tt_3v3_27
      - -39.5 (sample 22)
      - -40.4
-     - 0.43
-     - .ci/run, row imd3_mismatch
+     - 0.46
+     - signoff run, row imd3_mismatch
    * - ss_3v0_85
-     - -37.3 (sample 8)
+     - -37.4 (sample 8)
      - -38.8
      - 0.48
-     - .ci/run, own row imd3_mismatch_ss_hot
+     - signoff run, own row imd3_mismatch_ss_hot
+   * - ss_3v0_m20
+     - -39.3 (sample 21)
+     - -40.9
+     - 0.79
+     - make mismatch-corners
+   * - ff_3v6_m20
+     - -38.4 (sample 30)
+     - -38.9
+     - 0.45
+     - make mismatch-corners
 
-Every sample at both corners holds the specification's -30 dBc with at least 7.3 dB of
-margin. The fit residual of every sample stays at or below 0.14 % (own row model_fit,
-1 % max).
+Every sample at every corner holds the specification's -30 dBc with at least 7.3 dB of
+margin, and every step of every sample settled within its 10 ns (0.0198 % worst, read by
+8.4 ns at ss_3v0_m20). The fit residual stays at or below 0.18 % (own row model_fit, 1 % max,
+judged at tt_3v3_27, where it is 0.10 % at most). The model bench's short-sweep case shows how
+far this identification sits from the transistors at nominal bias: 0.19, 0.44, 0.03 and
+0.20 dB at tt_3v3_27, ss_3v0_m20, ss_3v0_85 and ff_3v6_m20.
 
 .. figure:: datasheet_mismatch.png
 

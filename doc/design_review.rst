@@ -652,3 +652,245 @@ buffer kept more than 81 degrees of phase margin. ``make trim`` kept codes main 
 the best aux code within one step of the held code at five of ten corners and crossings, two
 steps off at slow and hot and at fast and cold, where the held code costs at most 0.24 dB.
 The signed corners are in the sign-off run of the README.
+
+7 Model identification and sign-off cost
+========================================
+
+The model's identification was rebuilt before the partitioned grounds and a wider aux
+section change the circuit under it. Each step of a sweep is now read once it has settled,
+the full sweep is dense inside the two-tone envelope, the polynomial order is chosen on
+held-back steps, and the mismatch samples' short sweep follows each corner's gain. Figures
+below are on the extracted power stage and cascode buffer with trim codes main 8 and aux 10.
+
+7.1 What was built
+------------------
+
+The items below give each change with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - action
+     - test or run
+   * - J1
+     - The model bench read fixed 10 ns steps over their last 10 periods, five of its nine
+       steps lay inside the two-tone envelope, and no figure showed whether a step had
+       settled.
+     - high
+     - Eight even steps up to 1.5 times the two-tone envelope peak, placed from the
+       corner's small-signal gain, then steps at the same spacing to 25 % above the OFDM
+       peak. Each 8 ns step is read at the first pair of 4-period windows, 2 ns or more
+       after the step, that agree within 0.02 %, or at its end. The worst step's change is
+       printed (step_settle_pct) and held by the own rows model_settling and
+       mismatch_settling. A step that never settles is read at its end, and the other
+       figures are still printed.
+     - test_unsettled_sweep_is_flagged_by_its_settling, test_settled_sweep_reads_as_settled,
+       test_dense_sweep_fills_the_two_tone_envelope; sign-off run of 2e6b7eb (section 7.3):
+       nine steps inside 1.5 times the peak at every corner, settling 0.0167 to 0.0196 %,
+       read by 6.8 ns; failure note on the fixed-time read
+   * - J2
+     - The order was fixed (7 for the full sweep, 5 for the short one).
+     - medium
+     - Orders 3, 5, 7 and 9 are fitted with every third step held back (never the first or
+       last), and the order with the least rms error on the held-back steps is fitted on
+       every step. Sweeps of fewer than eight steps keep the fifth order.
+     - test_order_is_chosen_on_held_back_steps, test_short_sweep_keeps_the_fixed_order;
+       sign-off run of 2e6b7eb: ninth order at every corner, held-back error 0.04 to 0.13 %
+       against 0.87 to 1.09 % at the third
+   * - J3
+     - A sweep whose steps do not rise in order would have been fitted as given.
+     - medium
+     - read_sweep refuses it with an error.
+     - test_sweep_out_of_order_is_refused
+   * - J4
+     - Model code: the model and model bench commands did not use run_command, two modules
+       read each raw file twice, the sweep deck typed its saved nodes by hand and guessed
+       its step length, the trim benches kept their own two-tone loops, and the datasheet
+       reached private functions.
+     - low
+     - run_command prints an optional comment ahead of checked figures and serves both
+       commands. raw.transient takes plots already read. The sweep deck's save and write
+       lists come from model.NODES, and the step length and time step are passed in. The
+       two-tone sources, first levels, record and measurement are files of their own that
+       twotone.inc, trim.sp, trim_drift.sp and twotone_ref.sp share. twotone.spectrum,
+       twotone.tone_bin and mu.read_network are public.
+     - 130 tests; twotone, twotone20, trim_drift and twotone_ref at tt_3v3_27 gave the same
+       figures before and after the split, and make trim kept codes 8 and 10
+   * - J5
+     - The short sweep's fixed 0.16 V top step lay 1.12 to 1.93 times the two-tone peak
+       over the corners, and CI compared it with the transistors only at tt_3v3_27 (I2).
+     - medium
+     - Four even steps up to 1.2 times the envelope peak from each sample's own
+       small-signal gain, 10 ns each. The model bench identifies a short-sweep case at
+       nominal bias at every corner and holds its error in imd3_err_db.
+     - test_short_sweep_follows_the_corner_gain; sign-off run of 2e6b7eb: short-sweep error
+       0.19, 0.44, 0.03 and 0.20 dB at tt_3v3_27, ss_3v0_m20, ss_3v0_85 and ff_3v6_m20
+   * - J6
+     - A fresh clone failed the README's first command, because bench and trim did not
+       build the layout, and make datasheet did not name the command that makes its run.
+     - medium
+     - bench and trim depend on layout. make datasheet stops with the name of make signoff
+       when build/signoff/ustpa is missing.
+     - fresh clone of c28144c, every README target in order (README section 2)
+
+7.2 Review of the identification
+--------------------------------
+
+One reviewer with no part in the change read the requirements, the plan, the model and its
+benches at c28144c, and worked the cases through with runs of the recorded sweeps and of
+mismatch decks at other time steps. The findings and what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - action
+     - test or run
+   * - I1
+     - The order choice takes 9, the highest candidate, at every corner and crossing, and
+       the held-back error still falls from 7 to 9 (0.164 to 0.077 % at tt_3v3_27). With 11
+       added, 11 wins at three corners. Orders 7 to 13 move IMD3 by at most 0.27 dB
+       (ff_3v6_m20), while orders 3 and 5 miss the transistors by 5.4 to 5.9 and 1.1 to
+       1.4 dB.
+     - low
+     - None. The held-back error of every order is printed in each model log.
+     - refits of the c28144c model sweeps with fixed orders 3 to 13 and five held-back sets
+   * - I2
+     - The short sweep (fifth order, top step 0.16 V emf) missed the transistors by +0.52 dB
+       at ss_3v0_m20 and -1.10 dB at ff_3v6_m20, optimistic there, and no CI run compared it
+       away from tt_3v3_27.
+     - medium
+     - J5. Scaled to 1.2 times the envelope peak the errors were +0.19, +0.44, +0.04 and
+       -0.21 dB (1.5 times gave +0.20, +0.55, +0.09 and -0.18 dB).
+     - short sweeps at both reaches and 8 and 10 ns steps at the four corners against the
+       c28144c two-tone; sign-off run of 2e6b7eb
+   * - I3
+     - At ss_3v0_m20 the old short sweep's third step still changed by 0.035 % at the end of
+       its 8 ns, so make mismatch-corners would have failed mismatch_settling.
+     - medium
+     - 10 ns short-sweep steps. At 1.5 times the peak an 8 ns step also failed (0.027 %);
+       10 ns steps settled at every corner by 6.7 ns.
+     - the scaled short sweeps above; make mismatch-corners at 2e6b7eb (section 7.3)
+   * - I4
+     - step_settle_pct can exceed 0.02 % only where no window pair of a step agrees, so it
+       sits just under the bound (0.0185 to 0.0200 % at c28144c), and the row's text spoke of
+       the last two windows. A read at the step's end gave 0.0095 to 0.0177 % on the same
+       full sweeps.
+     - medium
+     - The row texts now say what is read. The first-settled read stays, because the end
+       read failed 0.02 % at one crossing sweep (0.0246 %, ss_3v0_m20_rlo) and at 7 ns and
+       10 ns steps, where the output wanders by 0.02 to 0.04 % for several nanoseconds after
+       a step. The rows catch a step that never settles.
+     - end reads of every recorded model and mismatch sweep; failure note on the
+       fixed-time read
+   * - I5
+     - The first-settled read can pass a ring: a synthetic 0.5 % ring of 7.5 ns period was
+       read 0.29 % off with a settling of 0.0176 %. A 0.1 % read error moves IMD3 by about
+       0.05 dB.
+     - low
+     - None in the reader. A ring of that size on the circuit fails the settling bench's row
+       settle_error (0.1 % at 6 ns after a step to the envelope peak).
+     - synthetic sweeps built from the test blocks
+   * - I6
+     - The first-settled read is 0.004 to 0.009 % low against the end read on average, and
+       moves IMD3 by at most 0.019 dB.
+     - info
+     - None.
+     - the c28144c model sweeps and ten mismatch samples
+   * - I7
+     - Reversed steps and a level repeated later are refused. A step repeated at once reads
+       as one longer step and a zero step inside a sweep is dropped, neither giving a wrong
+       figure.
+     - info
+     - None.
+     - synthetic sweeps
+   * - I8
+     - On five seeds at tt_3v3_27 and ss_3v0_85 the 10 ps mismatch settings agreed with the
+       old ones within 0.104 dB, above the 0.1 dB of the code's comment. At tt_3v3_27 the
+       shift is systematic (+0.08 dB on average, towards worse IMD3) and comes from the
+       time step.
+     - low
+     - The comment gives the final checks: 10 ps against 5 ps within 0.10 dB on the full
+       sweep and 0.16 dB on the scaled short sweep, each on five seeds at both corners.
+     - five-seed runs of the identify and mismatch benches at 5 and 10 ps (section 7.3)
+   * - I9
+     - IMD3 does not converge steadily with the time step: ten seeds read 0.05 to 0.28 dB
+       lower at 2.5 ps than at 5 ps, and three seeds at 1.25 ps came within 0.024 dB of
+       10 ps. The cause of the 2.5 ps departure was not found.
+     - low
+     - None now. About 0.4 dB of time-step scatter is carried in the margins (7.4 dB on the
+       mismatch rows, 1.56 dB on model agreement), and no finer step is chosen before its
+       cause is known.
+     - mismatch decks at 10, 5, 2.5 and 1.25 ps
+   * - I10
+     - The EVM power search read the ninth-order model up to a record peak of 27.8 V, where
+       it overflowed with warnings on every corner.
+     - low
+     - The search stops where the record's peak meets the identified range.
+     - test_record_above_the_identified_range_is_refused; no overflow warning in the
+       sign-off run of 2e6b7eb
+   * - I11
+     - Rows, corners and samples are all reached, each sample runs its own seeded sweep, and
+       no figure can be non-finite. evm_pct is the one figure that the model bench leaves out
+       when the record would leave the identified range.
+     - low
+     - None. The planted fault relies on it to keep its IMD3 figures, and a missing evm_pct
+       in a sign-off run fails the stretch row's check as a run with no value.
+     - reading of modelbench.py and the sign-off reports
+   * - I12
+     - The deck tests did not pin the benches' own step lengths and time step.
+     - low
+     - test_benches_step_lengths_and_time_step and the short-sweep deck test pin 8 ns,
+       10 ns and 10 ps.
+     - pytest
+   * - I13
+     - The new mismatch settings took about 8.8 s less CPU a sample than the old ones.
+     - info
+     - Recorded with the final costs in section 7.3.
+     - ten-sample runs at both settings
+
+7.3 Records
+-----------
+
+Five fixed seeds at tt_3v3_27 and ss_3v0_85 compared each coarser setting with the 5 ps one,
+as the table below lists (model IMD3 in dBc at 1 dBm per tone, each seed identified on its own
+circuit, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - sweep
+     - run
+     - largest change (dB)
+     - spread of the changes (dB)
+   * - full sweep, 10 ps against 5 ps
+     - identify bench, five seeds at each corner
+     - 0.100 (tt_3v3_27 seed 5)
+     - -0.064 to +0.100
+   * - scaled short sweep, 10 ps against 5 ps
+     - mismatch bench, five seeds at each corner
+     - 0.157 (tt_3v3_27 seed 5)
+     - -0.060 to +0.157
+   * - scaled short sweep at 10 ps against the landed 5cbaeb2 bench
+     - mismatch bench, five seeds at each corner
+     - 0.120 (tt_3v3_27 seed 5)
+     - -0.024 to +0.120
+
+The command of ``make mismatch-corners`` at 2e6b7eb gave a worst model IMD3 of -39.3 dBc at
+ss_3v0_m20 (sample 21, mean -40.9 dBc, sigma 0.79 dB) and -38.4 dBc at ff_3v6_m20 (sample 30,
+mean -38.9 dBc, sigma 0.45 dB). Every step of the 60 samples settled (0.0198 % worst), the
+latest read came 8.4 ns into a 10 ns step at ss_3v0_m20, and the fit residual stayed at or
+below 0.18 %. The model bench at the six crossings is recorded in the crossings record.
+
+``signoff run signoff/ustpa.toml`` at 2e6b7eb took 44.6 CPU minutes (user plus system by
+``/usr/bin/time``) and 6.9 minutes of wall time on 8 cores with nothing else running,
+against 45.0 and 7.2 minutes for the landed 5cbaeb2 measured the same way. The mismatch samples
+took 17.8 CPU minutes (19.4 before) and the model bench 10.9 (11.8 before). The README gives
+each bench's share.

@@ -99,7 +99,7 @@ class Sweep:
     gate_main: np.ndarray
     gate_aux: np.ndarray
     output: np.ndarray
-    settling: np.ndarray     # output change between each step's last two windows, %
+    settling: np.ndarray     # output change between the two windows each step is read at, %
     read_at: np.ndarray      # end of each step's read window after the step's start, s
     aux_gate_dc: float
     z_out: complex

@@ -39,17 +39,13 @@ same RF level with both gate feeds on one bias.
 
 ## 1 Results
 
-The table below comes from `.ci/run` in a fresh clone with an empty HOME on 2026-12-21 (the
-test command of this README, `make check`), with the trim codes of `benches/trim.inc`
-(main 8, aux 10) held at every corner. The power stage and the cascode buffer are simulated
-from their extracted netlists (Magic, capacitance only), and the driver, bias block, gate bias
-buffers and transformers from their schematics. signoff labels these figures "schematic"
-because part of the circuit is still schematic. Rows marked model come from the behavioural
-model, identified on the same circuit at the same corner. A first run of the same design
-ended SIGNOFF FAIL only because the pending list still held the model's agreement,
-which that run met at every corner. With the row removed, the run described at the end of
-this section gave the same figures, and the last line of `signoff run signoff/ustpa.toml`
-was SIGNOFF PASS.
+The table below comes from `signoff run signoff/ustpa.toml` on commit 2e6b7eb on 2026-12-21,
+with the trim codes of `benches/trim.inc` (main 8, aux 10) held at every corner, and it ended
+SIGNOFF PASS. The `.ci/run` of this design is recorded at the end of this section. The power
+stage and the cascode buffer are simulated from their extracted netlists (Magic, capacitance
+only), and the driver, bias block, gate bias buffers and transformers from their schematics. signoff labels these figures "schematic" because part of
+the circuit is still schematic. Rows marked model come from the behavioural model, identified
+on the same circuit at the same corner.
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ss_3v0_85 | ff_3v6_m20 |
 |---|---|---|---|---|---|
@@ -61,38 +57,41 @@ was SIGNOFF PASS.
 | S11, 2.40 to 2.4835 GHz (dB) | -9 max | -19.9 | -15.1 | -12.7 | -15.2 |
 | mu, 0.1 to 10 GHz | above 1 | 1.014 | 1.010 | 1.010 | 1.019 |
 | transient gain, -20 dBm tone (dB) | 13 min | 22.1 | 22.4 | 20.2 | 24.8 |
-| model IMD3 at 1 dBm per tone (dBc, model) | | -40.7 | -41.4 | -39.1 | -39.0 |
-| model against transistors (dB, model) | 2 max | 0.19 | 0.08 | 0.15 | 0.52 |
-| EVM, 64-QAM OFDM at 0 dBm (%, model, stretch) | 7.94 max | 1.00 | 0.93 | 1.20 | 1.20 |
+| model IMD3 at 1 dBm per tone (dBc, model) | | -40.7 | -41.5 | -39.2 | -38.9 |
+| model against transistors (dB, model) | 2 max | 0.19 | 0.44 | 0.24 | 0.41 |
+| worst step settling of the model sweeps (%, own row) | 0.02 max | 0.0167 | 0.0182 | 0.0196 | 0.0170 |
+| EVM, 64-QAM OFDM at 0 dBm (%, model, stretch) | 7.94 max | 1.03 | 0.96 | 1.22 | 1.23 |
 | quiescent power (mW) | 70 max | 39.6 | | | |
 | MGTR improvement over one bias (dB, stretch) | 6 min | 0.29 | | | |
 | vb_aux sigma over 30 seeds (V, own row, schematic) | 0.005 max | 0.0041 | | | |
 | output error 6 ns after a step (%, own row) | 0.1 max | | 0.045 | | 0.017 |
 | main and aux bias buffer phase margin (deg, own rows) | 45 min | 82.4, 81.6 | 83.7, 83.0 | 83.4, 82.8 | 81.4, 80.5 |
 
-The model's agreement includes, at tt_3v3_27, the aux gate bias moved by +10 and -10 mV (0.10
-and 0.19 dB). Since the main gate takes its bias through the input transformer and both gate
-biases are buffered, the stage's bias settles after a change of drive and the memoryless
-model follows the transistors within 0.52 dB at every corner (1.66 to 2.55 dB before). The
-same change took 0.8 to 2.1 dB of IMD3 and brought the MGTR improvement over one shared bias
-down from 2.06 to 0.29 dB; the failure note on the gate bias and the design review give the
-runs.
+The model's agreement is the worst of several cases at each corner: the full sweep (0.11,
+0.05, 0.24 and 0.41 dB at the four corners), the mismatch samples' short sweep at nominal bias
+(0.19, 0.44, 0.03 and 0.20 dB), and at tt_3v3_27 the aux gate bias moved by +10 and -10 mV
+and identified from short sweeps (0.15 and 0.18 dB). The ninth order won on held-back steps at
+every corner. At the six range crossings the same bench gave 0.10 to 0.34 dB (`make crossings`'
+model bench at 2e6b7eb, recorded in `doc/crossings.rst`).
 
 The mismatch rows identify one model for each of 30 fixed-seed samples on that sample's own
-circuit. The table below gives the worst sample at each corner run in the same CI run.
-`make mismatch-corners` (ss_3v0_m20 and ff_3v6_m20) was not run again after the gate bias
-feeds changed; on the earlier design it gave -41.2 and -41.4 dBc.
+circuit. The table below gives the worst sample at each corner, from the same sign-off run at
+tt_3v3_27 and ss_3v0_85 and from `make mismatch-corners` at 2e6b7eb (2026-12-21) at the other
+two corners.
 
-| corner | limit | worst model IMD3 (dBc) | mean (dBc) | sigma (dB) | row |
+| corner | limit | worst model IMD3 (dBc) | mean (dBc) | sigma (dB) | row or run |
 |---|---|---|---|---|---|
-| tt_3v3_27 | -30 max | -39.5 (sample 22) | -40.4 | 0.43 | imd3_mismatch (locked) |
-| ss_3v0_85 | -30 max | -37.3 (sample 8) | -38.8 | 0.48 | imd3_mismatch_ss_hot (own) |
+| tt_3v3_27 | -30 max | -39.5 (sample 22) | -40.4 | 0.46 | imd3_mismatch (locked) |
+| ss_3v0_85 | -30 max | -37.4 (sample 8) | -38.8 | 0.48 | imd3_mismatch_ss_hot (own) |
+| ss_3v0_m20 | -30 max | -39.3 (sample 21) | -40.9 | 0.79 | make mismatch-corners |
+| ff_3v6_m20 | -30 max | -38.4 (sample 30) | -38.9 | 0.45 | make mismatch-corners |
 
-The fit residual of every sample stays at or below 0.14 % (own row model_fit, 1 % max). The
-MGTR stretch row stays short after three recorded attempts. The open items stand in
-`signoff/pending`. The datasheet is `doc/datasheet.rst`.
+The fit residual of every sample at tt_3v3_27 stays at or below 0.10 % (own row model_fit,
+1 % max), and every step of every sample settled (mismatch_settling, 0.0198 % worst, read by
+7.1 ns). The MGTR stretch row stays short after three recorded attempts. The open items stand
+in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
 
-The drawn blocks pass their own configurations (SIGNOFF PASS in the same run): zero DRC errors
+The drawn blocks pass their own configurations (SIGNOFF PASS in the `.ci/run` below): zero DRC errors
 and an LVS match for each, and one row on each block's extracted netlist.
 
 | block | area (um2) | own row | limit | worst (corner) |
@@ -102,14 +101,38 @@ and an LVS match for each, and one row on each block's extracted netlist.
 
 The six range crossings and the trim over corners are recorded in `doc/crossings.rst`, and
 the bias settling and the two-tone at 20 and 80 MHz spacing in `doc/settling.rst` (`make
-memory`). The first of the two runs took 33.6 minutes on 8 cores, against the 30 minutes that CI aims at.
-In it the model bench took about 10 minutes of wall time at tt_3v3_27 (seven simulations,
-three at a time) and 7 at ff_3v6_m20, and the settling bench about 4 minutes a corner.
+memory`).
 
-The `.ci/run` of the design as committed here (fresh clone, empty HOME, 2026-12-21) passed
-121 tests and ended SIGNOFF PASS for `signoff/ustpa.toml`, `signoff/ustpa_casbuf.toml` and `signoff/ustpa_pa_core.toml`,
-with exit status 0, in 31.6 minutes on 8 cores. The pending list holds only the MGTR stretch
-row, which gates nothing.
+The CPU time of `signoff run signoff/ustpa.toml` (user plus system of the whole command by
+`/usr/bin/time`, on this 8-core machine with nothing else running) is listed below with the
+CPU minutes of each bench, each from its own `signoff sim` run at the corners and samples of
+its rows (the smaller benches of 5cbaeb2 ran side by side). The design landed before this work
+(5cbaeb2) was measured the same way on the same day.
+
+| run | 5cbaeb2 | 2e6b7eb |
+|---|---|---|
+| whole `signoff run signoff/ustpa.toml` (CPU min) | 45.0 | 44.6 |
+| its wall time (min) | 7.2 | 6.9 |
+| mismatch, 60 samples | 19.4 | 17.8 |
+| model, four corners | 11.8 | 10.9 |
+| compression, four corners | 3.0 | 3.0 |
+| twotone, four corners | 2.4 | 2.4 |
+| settling, two corners | 1.9 | 1.9 |
+| twotone_ref, tt_3v3_27 | 1.5 | 1.5 |
+| bias_dc, 30 samples | 1.3 | 1.3 |
+| tone, four corners | 0.8 | 0.8 |
+| sp, quiescent and vbuf_loop | 0.4 | 0.4 |
+
+The rest of the whole run at 2e6b7eb, 4.6 CPU minutes, is the two planted faults (the model
+bench at ss_3v0_85 and the tone bench at tt_3v3_27 under their patches), the extraction of the
+two drawn blocks and signoff's own work; it was not measured apart. The
+benches other than model and mismatch were measured on 5cbaeb2 only, because their decks did
+not change apart from the shared two-tone files, which gave the same records. The whole run
+stays far inside the 137 CPU minutes (aim 105) set against a measurement of 172 minutes made
+elsewhere, which this machine does not reproduce: the landed design took 45.0 minutes here. The
+10 ps time step of the model sweeps and the mismatch samples saved about a third of each
+sweep's cost, and the denser full sweep, the longer settled short sweep, its gain run and the
+short-sweep case at every corner took most of that back, so the whole run is only 1 % cheaper.
 
 ## 2 Use
 
@@ -135,14 +158,25 @@ The other targets run outside CI.
 |---|---|
 | `make trim` | chooses the code pair at tt_3v3_27 and rewrites `benches/trim.inc` |
 | `make trim-corners` | the aux code four steps either side of the held code at every corner and crossing |
-| `make crossings` | the whole circuit and the bias and buffer benches at the six range crossings |
+| `make crossings` | the whole circuit, the model bench and the bias and buffer benches at the six range crossings |
 | `make memory` | the settling bench and the two-tone at 80 and 20 MHz spacing at tt_3v3_27, ss_3v0_m20 and ff_3v6_m20 |
 | `make stress` | device currents and voltages near compression, on the schematic core |
 | `make bias-mismatch` | the bias block's 30 fixed-seed mismatch samples |
 | `make model CORNER=...` | a fresh identification of the behavioural model at that corner, with its coefficients and IMD3 |
 | `make evm CORNER=...` | the same identification, then the 64-QAM OFDM EVM through the model |
 | `make mismatch-corners` | the model's mismatch samples at ss_3v0_m20 and ff_3v6_m20, which CI leaves out |
-| `make datasheet` | the datasheet curves in `doc/` from the last `make signoff` in this tree |
+| `make datasheet` | the datasheet curves in `doc/` from the last `make signoff` in this tree; without one it stops and names `make signoff` |
+
+Every target of this section but `make check` (which `.ci/run` calls, section 1) was run on a
+fresh clone of commit c28144c on 2026-12-21, one after another in the order of this section,
+starting with `make bench` on an empty `build/`: the bench
+built the venv and both layouts first, `make trim` kept codes 8 and 10, `make datasheet`
+stopped with the name of `make signoff` before a sign-off run and wrote the six curves after
+one, and `make signoff` ended SIGNOFF PASS for all three configurations. `make
+mismatch-corners` exited non-zero there, because eight of its 60 samples did not settle
+within the 8 ns steps of that commit's short sweep (mismatch_settling, 0.040 % worst). Its
+command passed at 2e6b7eb, which has 10 ns short-sweep steps (section 1); the other targets
+were not repeated at 2e6b7eb.
 
 The behavioural model is a memoryless complex-baseband model: an input block from the source
 wave to each gate, one odd AM-AM and AM-PM polynomial for each section, and the small-signal
