@@ -16,7 +16,6 @@ block is the small-signal transimpedance from s to rf_out.
 """
 
 import argparse
-import io
 import json
 import math
 import sys
@@ -39,7 +38,7 @@ TARGET_DBM         = 1.05
 ORDERS             = (3, 5, 7, 9)
 HOLD_EVERY         = 3        # every third step is held back to choose the order
 SHORT_ORDER        = 5        # fixed order for sweeps too short to hold steps back
-DENSE_STEPS        = 8        # least steps for the order to be chosen
+CHOICE_STEPS       = 8        # least steps for the order to be chosen
 
 NODES = {
     "source": "v(src)",
@@ -362,7 +361,7 @@ def identify(sweeps, order=None):
     nominal = on[0]
     errors = {}
     if order is None:
-        if min(sweep.steps for sweep in sweeps) >= DENSE_STEPS:
+        if min(sweep.steps for sweep in sweeps) >= CHOICE_STEPS:
             errors = choose_order(sweeps)
             order = min(errors, key=errors.get)
         else:
@@ -397,6 +396,11 @@ def _two_tone(block, amplitude, points=256):
 
 def tone_dbm(phasor, load=LOAD):
     return 10.0 * math.log10(abs(phasor) ** 2 / (2.0 * load) / 1e-3)
+
+
+def tone_amplitude(dbm, load=LOAD):
+    """Peak volts of a tone of dbm into load, the inverse of tone_dbm."""
+    return math.sqrt(2.0 * load * 10 ** (dbm / 10) * 1e-3)
 
 
 def level_for(block, target_dbm, low=1e-6, high=1.0):
@@ -442,22 +446,24 @@ def predict(model, target_dbm=TARGET_DBM):
 #==============================================================================
 # Command line
 #==============================================================================
-def describe(model, stream):
-    print("# figures below come from the behavioural model", file=stream)
-    print(f"# z_out = {model.z_out.real:.4g} {model.z_out.imag:+.4g}j ohm", file=stream)
+def describe(model):
+    """The model's coefficients, order, fit and settling as comment lines."""
+    lines = ["# figures below come from the behavioural model",
+             f"# z_out = {model.z_out.real:.4g} {model.z_out.imag:+.4g}j ohm"]
     blocks = [("input_main", model.input_main), ("input_aux", model.input_aux)]
     blocks += [(name, polynomial) for name, (polynomial, _) in model.sections.items()]
     for name, polynomial in blocks:
         terms = "  ".join(f"c{2 * k + 1}={value.real:+.5g}{value.imag:+.5g}j"
                           for k, value in enumerate(polynomial.coefficients))
-        print(f"# {name:<10} {terms}", file=stream)
+        lines.append(f"# {name:<10} {terms}")
     if model.held_back:
         trials = "  ".join(f"{order}: {100 * error:.3g} %"
                            for order, error in sorted(model.held_back.items()))
-        print(f"# held-back error by order  {trials}", file=stream)
-    print(f"# order {model.order}, fit residual {100 * model.residual:.3g} % rms over "
-          f"{model.sweeps} sweep(s), worst step settling {model.settle_pct:.3g} %, read by "
-          f"{model.read_ns:.3g} ns", file=stream)
+        lines.append(f"# held-back error by order  {trials}")
+    lines.append(f"# order {model.order}, fit residual {100 * model.residual:.3g} % rms over "
+                 f"{model.sweeps} sweep(s), worst step settling {model.settle_pct:.3g} %, "
+                 f"read by {model.read_ns:.3g} ns")
+    return "\n".join(lines) + "\n"
 
 
 def _parse(argv):
@@ -484,9 +490,7 @@ def main(argv=None):
         if arguments.save:
             with open(arguments.save, "w") as stream:
                 json.dump(model.to_dict(), stream, indent=1)
-        text = io.StringIO()
-        describe(model, text)
-        return text.getvalue(), figures
+        return describe(model), figures
 
     return run_command("model", measure)
 

@@ -8,9 +8,7 @@ SIGNOFF_DIR and SIGNOFF_CORNER set. Each simulation gets its own folder under
 SIGNOFF_DIR and one ngspice thread.
 """
 
-import io
 import json
-import math
 import os
 import subprocess
 import sys
@@ -152,15 +150,14 @@ def gain_deck():
 
 def envelope_peak(gain):
     """Two-tone envelope peak (source emf, V) at the target tone power and gain."""
-    tone = math.sqrt(2.0 * model.LOAD * 10 ** (model.TARGET_DBM / 10) * 1e-3)
-    return 2.0 * 2.0 * tone / gain
+    return 2.0 * 2.0 * model.tone_amplitude(model.TARGET_DBM) / gain
 
 
 def full_sweep(gain):
     """Step amplitudes (emf, V): dense to DENSE_REACH times the two-tone peak, then on."""
     wave, _ = evm.record()
     peak_over_rms = float(np.max(np.abs(wave)) / np.sqrt(np.mean(np.abs(wave) ** 2)))
-    output_peak = math.sqrt(2.0 * model.LOAD * 10 ** (evm.TARGET_DBM / 10) * 1e-3) * peak_over_rms
+    output_peak = model.tone_amplitude(evm.TARGET_DBM) * peak_over_rms
     top = FULL_MARGIN * 2.0 * output_peak / gain
     spacing = DENSE_REACH * envelope_peak(gain) / DENSE_STEPS
     amplitudes = [FIRST_STEP] + [spacing * step for step in range(1, DENSE_STEPS + 1)]
@@ -287,7 +284,7 @@ def _split_model(runs):
 
 def _sweep_figures(identified, predicted):
     """Order, fit and the steps inside DENSE_REACH times the two-tone envelope peak."""
-    tone = 10 ** (predicted["pin_tone_dbm"] / 20) * math.sqrt(2.0 * model.LOAD * 1e-3)
+    tone = model.tone_amplitude(predicted["pin_tone_dbm"])
     inside = np.count_nonzero(identified.levels <= DENSE_REACH * 2.0 * tone * (1 + 1e-9))
     return {
         "order": identified.order,
@@ -335,6 +332,8 @@ def model_bench():
             jobs[f"sweep_{case}"] = (short_deck(shift, gain), "sweep.raw")
     runs = run_all(jobs)
     nominal = _split_model(runs)
+    two_tones = {case: twotone.measure(runs[f"twotone_{case}"][0], (2.40e9, 2.48e9))
+                 for case in cases if case != "short"}
     figures = {}
     errors, settling, reads = [], [nominal.settle_pct], [nominal.read_ns]
     for case in cases:
@@ -345,8 +344,7 @@ def model_bench():
             settling.append(identified.settle_pct)
             reads.append(identified.read_ns)
         predicted = model.predict(identified)
-        bias = "nominal" if case == "short" else case
-        transistors = twotone.measure(runs[f"twotone_{bias}"][0], (2.40e9, 2.48e9))
+        transistors = two_tones["nominal" if case == "short" else case]
 
         # compared at the level that the transistors' level loop reached
         level = 0.5 * (transistors["pout_lo_dbm"] + transistors["pout_hi_dbm"])
@@ -399,9 +397,7 @@ def main(argv=None):
 
     def measure():
         identified, figures = BENCHES[argv[0]]()
-        text = io.StringIO()
-        model.describe(identified, text)
-        return text.getvalue(), figures
+        return model.describe(identified), figures
 
     return run_command("modelbench", measure)
 
