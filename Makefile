@@ -13,8 +13,8 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 
 .PHONY: all venv test bench trim signoff check bias-mismatch stress layout extract \
-        pictures crossings trim-corners memory identify model evm mismatch-corners \
-        datasheet clean
+        pictures crossings trim-corners memory package identify model evm \
+        mismatch-corners datasheet clean
 
 all: check
 
@@ -87,6 +87,21 @@ MEMORY_CORNERS := tt_3v3_27,ss_3v0_m20,ff_3v6_m20
 
 memory: venv layout
 	signoff sim $(CONFIG) settling twotone twotone20 --corner $(MEMORY_CORNERS) --out build/memory
+
+#------------------------------------------------------------------------------
+# The whole circuit on bond wires
+#------------------------------------------------------------------------------
+PACKAGE_CORNERS := tt_3v3_27,ss_3v0_85,ff_3v6_m20
+STEP_CORNERS    := ff_3v6_m20,ss_3v0_m20
+
+package: venv layout
+	@status=0; \
+	signoff sim $(CONFIG) tone_package twotone_package compression_package \
+	    --corner $(PACKAGE_CORNERS) --out build/package || status=1; \
+	signoff sim $(CONFIG) supply_step --corner $(STEP_CORNERS) --out build/package-step || status=1; \
+	signoff sim benches/crossings.toml sp_package \
+	    --corner $(CROSSINGS) --out build/package-crossings || status=1; \
+	exit $$status
 
 #------------------------------------------------------------------------------
 # Layout and extraction

@@ -2,9 +2,7 @@ ustpa quiescent bench
 *------------------------------------------------------------------------------
 * quiescent.sp  supply power with no RF, from a transient
 *------------------------------------------------------------------------------
-.include $ROOT/netlist/ustpa_bias_level.spice
-.include $ROOT/netlist/ustpa_rf_level.spice
-.include $ROOT/netlist/ustpa_top.spice
+.include $ROOT/benches/amplifier.inc
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/harness.inc
 

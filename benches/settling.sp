@@ -2,9 +2,7 @@ ustpa settling bench
 *------------------------------------------------------------------------------
 * settling.sp  output phasor after a step to the two-tone envelope peak
 *------------------------------------------------------------------------------
-.include $ROOT/netlist/ustpa_bias_level.spice
-.include $ROOT/netlist/ustpa_rf_level.spice
-.include $ROOT/netlist/ustpa_top.spice
+.include $ROOT/benches/amplifier.inc
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/harness.inc
 

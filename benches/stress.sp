@@ -2,9 +2,7 @@ ustpa device stress bench
 *------------------------------------------------------------------------------
 * stress.sp  device currents and voltages near compression, schematic only
 *------------------------------------------------------------------------------
-.include $ROOT/netlist/ustpa_bias_level.spice
-.include $ROOT/netlist/ustpa_rf_level.spice
-.include $ROOT/netlist/ustpa_top.spice
+.include $ROOT/benches/amplifier.inc
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/harness.inc
 

@@ -2,9 +2,7 @@ ustpa trim drift
 *------------------------------------------------------------------------------
 * trim_drift.sp  best aux code at one corner against the trimmed code
 *------------------------------------------------------------------------------
-.include $ROOT/netlist/ustpa_bias_level.spice
-.include $ROOT/netlist/ustpa_rf_level.spice
-.include $ROOT/netlist/ustpa_top.spice
+.include $ROOT/benches/amplifier.inc
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/harness.inc
 .csparam code_trimmed={code_aux}

@@ -2,9 +2,7 @@ ustpa two-tone bench
 *------------------------------------------------------------------------------
 * twotone.sp  IMD3 at 1 dBm per tone, 2.40 and 2.48 GHz
 *------------------------------------------------------------------------------
-.include $ROOT/netlist/ustpa_bias_level.spice
-.include $ROOT/netlist/ustpa_rf_level.spice
-.include $ROOT/netlist/ustpa_top.spice
+.include $ROOT/benches/amplifier.inc
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/harness.inc
 

@@ -2,9 +2,7 @@ ustpa two-tone reference bench
 *------------------------------------------------------------------------------
 * twotone_ref.sp  IMD3 with trimmed bias against one shared bias
 *------------------------------------------------------------------------------
-.include $ROOT/netlist/ustpa_bias_level.spice
-.include $ROOT/netlist/ustpa_rf_level.spice
-.include $ROOT/netlist/ustpa_top.spice
+.include $ROOT/benches/amplifier.inc
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/harness.inc
 
@@ -28,7 +26,7 @@ Iref_r vdd_drv riref 30u
 
 Xr_biasing riref rcode0 rcode1 rcode2 rcode3 code_a0 code_a1 code_a2 code_a3
 +          r_vbm r_vba r_vbd r_casg vdd_pa vdd_drv 0 ustpa_bias_level
-Xr_rf      r_in r_out r_vbm r_vbm r_vbd r_casg vdd_pa vdd_drv 0 ustpa_rf_level
+Xr_rf      r_in r_out r_vbm r_vbm r_vbd r_casg vdd_pa vdd_drv 0 0 0 ustpa_rf_level
 Rr_load    r_out 0 50
 
 *==============================================================================

@@ -46,38 +46,80 @@ schematics.
 2 Pins
 ======
 
-The pins of the top level, ustpa_top, are listed below.
+The pins of the top level, ustpa_top, are listed below. Each ground pin closes its own loop on
+chip and reaches the board through its own pads, which must not be joined on the die.
 
 .. list-table::
    :header-rows: 1
 
    * - pin
+     - pads
      - type
      - function
    * - rf_in
+     - 1
      - RF input
      - 50 ohm input, AC coupled inside
    * - rf_out
+     - 1
      - RF output
      - 50 ohm output from the output transformer's secondary
    * - iref
+     - 1
      - current input
      - 30 uA bias reference current fed into the pin
    * - code_m0 to code_m3
+     - 4
      - static logic
      - main section trim code, 0 or vdd_drv
    * - code_a0 to code_a3
+     - 4
      - static logic
      - aux section trim code, 0 or vdd_drv
    * - vdd_pa
+     - 1
      - supply
      - power stage, output transformer primary and cascode buffer
    * - vdd_drv
+     - 1
      - supply
      - driver and bias block
-   * - vss
+   * - vss_drv
+     - 2
      - ground
-     - common ground and substrate
+     - driver source, input return, input transformer primary and vdd_drv decoupling
+   * - vss_pa
+     - 4
+     - ground
+     - power stage sources, main gate RF return, aux feed, bias level, cascode gate and
+       vdd_pa decoupling
+   * - vss_out
+     - 2
+     - ground
+     - output transformer secondary return and output capacitor (the RF output's ground)
+
+The pads are placed clockwise around the die in the order below. The code pads are static and
+need no controlled bond, and they stand on either side of the output's pads so that no other
+wire runs beside the output's return.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - positions
+     - pads
+   * - west
+     - 1 to 5
+     - vss_drv, rf_in, vss_drv, vdd_drv, iref
+   * - south
+     - 6 to 14
+     - vss_pa, vss_pa, vdd_pa, vss_pa, vss_pa, code_m0 to code_m3
+   * - east
+     - 15 to 17
+     - vss_out, rf_out, vss_out
+   * - north
+     - 18 to 21
+     - code_a0 to code_a3
 
 3 Operating conditions
 ======================

@@ -1,19 +1,20 @@
 *------------------------------------------------------------------------------
 * ustpa_rf_level.spice  driver, transformers, gate feeds and power stage
 *------------------------------------------------------------------------------
-.subckt ustpa_rf_level rf_in rf_out vb_main vb_aux vb_drv casg vdd_pa vdd_drv vss
+.subckt ustpa_rf_level rf_in rf_out vb_main vb_aux vb_drv casg vdd_pa vdd_drv
++ vss_drv vss_pa vss_out
 
 *==============================================================================
 * Driver and input transformer
 *==============================================================================
-Xdriver rf_in drv vb_drv vdd_drv vss ustpa_driver
+Xdriver rf_in drv vb_drv vdd_drv vss_drv ustpa_driver
 
 * The feed resistor drops 0.65 V, so the driver drain sits near 1.15 V and
 * peaks below 1.98 V. Four 400 ohm strips keep the current near 0.3 mA/um.
-XRfeed  vdd_drv feed vss sky130_fd_pr__res_high_po W=5.73 L=5.76 m=4
-XCfeed  feed vss     sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56 m=2
+XRfeed  vdd_drv feed vss_drv sky130_fd_pr__res_high_po W=5.73 L=5.76 m=4
+XCfeed  feed vss_drv sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56 m=2
 * 20 pF: AC ground for the primary
-XCdrv   drv vss      sky130_fd_pr__cap_mim_m3_1    W=22.2 L=22.2
+XCdrv   drv vss_drv  sky130_fd_pr__cap_mim_m3_1    W=22.2 L=22.2
 * 1 pF: tunes the primary so that the input match stays real
 
 Xt1     drv feed g_main ct_main ustpa_xfmr lp=2.5n ls=5.2n
@@ -25,33 +26,33 @@ Xt1     drv feed g_main ct_main ustpa_xfmr lp=2.5n ls=5.2n
 *==============================================================================
 * The main gate takes its bias through the secondary, so its DC path has no
 * resistor in it and settles with the buffer.
-XCct    ct_main vss      sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56
+XCct    ct_main vss_pa   sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56
 * 10 pF: RF return of the secondary, 6.5 ohm at 2.44 GHz
-XRiso   vb_main ct_main vss sky130_fd_pr__res_high_po W=5.73 L=1.35
+XRiso   vb_main ct_main vss_pa sky130_fd_pr__res_high_po W=5.73 L=1.35
 * 150 ohm: keeps the secondary's return current out of the buffer, 1.5 ns
 
 XCca    g_main g_aux     sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
 * 4 pF: the aux gate keeps nearly the main gate's swing. At 1 pF it fell to
 * 0.78 of it and the aux code lost its hold on IMD3.
-XRba    vb_aux  g_aux  vss sky130_fd_pr__res_high_po W=0.69 L=1.32
+XRba    vb_aux  g_aux  vss_pa sky130_fd_pr__res_high_po W=0.69 L=1.32
 * 1.15 kohm: 5 ns with the 4 pF. 620 ohm took 1 dB of drive gain and OP1dB
 * down to 12.5 dBm at ss, 3.0 V, 85 C with low passives.
 
 *==============================================================================
 * Power stage and output transformer
 *==============================================================================
-Xcore   d g_main g_aux casg vss ustpa_pa_core
+Xcore   d g_main g_aux casg vss_pa ustpa_pa_core
 
-Xt2     d vdd_pa rf_out vss ustpa_xfmr lp=2.7n ls=1.6n
+Xt2     d vdd_pa rf_out vss_out ustpa_xfmr lp=2.7n ls=1.6n
 * 2.7 to 1.6 nH with the 1.7 pF below: 81 to 92 ohm at the drain over the
 * corners with the drawn core in place, nearly real at tt_3v3_27
-XCout   rf_out vss       sky130_fd_pr__cap_mim_m3_1    W=29.0 L=29.0
+XCout   rf_out vss_out   sky130_fd_pr__cap_mim_m3_1    W=29.0 L=29.0
 
 *==============================================================================
 * Wire loads, estimates at 0.1 fF per um of route
 *==============================================================================
 * The drain and gate buses are drawn in the power stage, so only the driver
 * output keeps an estimate.
-Cw_drv  drv     vss 10f
+Cw_drv  drv     vss_drv 10f
 
 .ends ustpa_rf_level

@@ -66,10 +66,10 @@ def read_compression(run_dir):
     return curves
 
 
-def read_sparameters(run_dir):
+def read_sparameters(run_dir, bench="sp"):
     curves = {}
     for corner in CORNERS:
-        path = _require_file(run_dir / "spec" / "sp" / corner / "sp.s2p")
+        path = _require_file(run_dir / "spec" / bench / corner / "sp.s2p")
         network = mu.read_network(path)
         frequency = network.f
         if frequency[0] > FULL[0] * (1 + 1e-9) or frequency[-1] < FULL[1] * (1 - 1e-9):
@@ -253,6 +253,30 @@ def plot_sparameters(curves, footer):
     return _finish(figure)
 
 
+def plot_package(bare, bonded, footer):
+    figure, axes = _figure(footer)
+    stability = axes[0][0]
+    for corner in CORNERS:
+        label, color = CORNERS[corner]
+        stability.semilogx(bare[corner]["frequency"] / 1e9, bare[corner]["mu"], color=color,
+                           linewidth=1.0, label=label)
+        stability.semilogx(bonded[corner]["frequency"] / 1e9, bonded[corner]["mu"], color=color,
+                           linewidth=1.0, linestyle=(0, (6, 3)))
+
+    worst = min(bonded, key=lambda corner: bonded[corner]["mu"].min())
+    index = int(np.argmin(bonded[worst]["mu"]))
+    stability.axhline(1.0, color="tab:red", linewidth=0.8, linestyle="--")
+    stability.annotate(f"bonded: least {bonded[worst]['mu'][index]:.3f} at "
+                       f"{bonded[worst]['frequency'][index] / 1e9:.2f} GHz, {worst}",
+                       (0.03, 0.95), xycoords="axes fraction", va="top", fontsize=7)
+    stability.set_xlim(FULL[0] / 1e9, FULL[1] / 1e9)
+    stability.set_ylim(MU_RANGE)
+    stability.set_xlabel("Frequency (GHz)", fontsize=8)
+    stability.set_title("Stability factor mu, bare (solid) and bonded (dashed)", fontsize=9)
+    stability.legend(fontsize=6, loc="upper right")
+    return _finish(figure)
+
+
 def plot_twotone(spectrum, footer):
     figure, axes = _figure(footer)
     axis = axes[0][0]
@@ -379,6 +403,7 @@ def build(run_dir, out_dir):
     # files first, the slow model sweeps last
     ramps = read_compression(run)
     sparameters = read_sparameters(run)
+    bonded = read_sparameters(run, "sp_package")
     spectrum = read_twotone(run)
     samples = read_mismatch(run)
     curves = model_curves(run)
@@ -387,6 +412,7 @@ def build(run_dir, out_dir):
     figures = {
         "datasheet_compression.png": plot_compression(ramps, circuit),
         "datasheet_sparameters.png": plot_sparameters(sparameters, circuit),
+        "datasheet_package.png":     plot_package(sparameters, bonded, circuit),
         "datasheet_twotone.png":     plot_twotone(spectrum, circuit),
         "datasheet_imd3.png":        plot_imd3(curves, fitted),
         "datasheet_mismatch.png":    plot_mismatch(samples, fitted),

@@ -10,8 +10,9 @@ import pytest
 from commands import assert_fails, run_module
 from ustpa import MeasureError, datasheet, model, raw
 
-PLOTS = ["datasheet_compression.png", "datasheet_sparameters.png", "datasheet_twotone.png",
-         "datasheet_imd3.png", "datasheet_mismatch.png", "datasheet_evm.png"]
+PLOTS = ["datasheet_compression.png", "datasheet_sparameters.png", "datasheet_package.png",
+         "datasheet_twotone.png", "datasheet_imd3.png", "datasheet_mismatch.png",
+         "datasheet_evm.png"]
 
 # S11 0.2, S21 3, S12 0.01, S22 0.3 give mu of about 2.96 at every point
 TOUCHSTONE = "# GHz S RI R 50\n" + "".join(
@@ -49,10 +50,11 @@ def write_twotone(path):
 def make_run(root):
     spec = root / "spec"
     for corner, cubic in zip(datasheet.CORNERS, (-0.4, -0.45, -0.5, -0.35)):
-        for bench in ("compression", "sp", "model"):
+        for bench in ("compression", "sp", "sp_package", "model"):
             (spec / bench / corner).mkdir(parents=True)
         write_ramp(spec / "compression" / corner / "compression.txt", 20.0 + 10 * cubic)
         (spec / "sp" / corner / "sp.s2p").write_text(TOUCHSTONE)
+        (spec / "sp_package" / corner / "sp.s2p").write_text(TOUCHSTONE)
         (spec / "model" / corner / "model.json").write_text(
             json.dumps(stage_model(cubic + 0.1j).to_dict()))
         (spec / "model" / corner / "command.log").write_text(
@@ -79,7 +81,7 @@ def run_cli(*arguments):
 #==============================================================================
 # Plots
 #==============================================================================
-def test_six_plots_are_written(tmp_path):
+def test_seven_plots_are_written(tmp_path):
     run = make_run(tmp_path / "run")
     out = tmp_path / "doc"
     result = run_cli(run, out)
@@ -108,6 +110,14 @@ def test_model_curve_stops_at_the_identified_range(tmp_path):
 def test_missing_run_folder_fails(tmp_path):
     out = tmp_path / "doc"
     assert_fails(run_cli(tmp_path / "absent", out), "absent", "no such run folder")
+    assert not out.exists()
+
+
+def test_missing_bonded_sweep_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "spec" / "sp_package" / "ff_3v6_m20" / "sp.s2p").unlink()
+    out = tmp_path / "doc"
+    assert_fails(run_cli(run, out), "sp_package", "ff_3v6_m20")
     assert not out.exists()
 
 

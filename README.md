@@ -12,19 +12,23 @@ code pins.
 ```
  iref, code_m[3:0], code_a[3:0]
    |
- [ustpa_bias_level]                        vb_main, vb_aux, vb_drv, casg
+ [ustpa_bias_level]  on vss_pa             vb_main, vb_aux, vb_drv, casg
    ustpa_bias     replica mirrors, trim strings  ----------------------------+
    ustpa_vbuf x2  gate bias buffers, 10 pF each                              |
    ustpa_casbuf   native follower, 88 pF (drawn)                             |
                                                                              v
- [ustpa_rf_level]                    vb_main -- 150 ohm --+-- 10 pF
+ [ustpa_rf_level]                    vb_main -- 150 ohm --+-- 10 pF to vss_pa
                                                           | (cold end)
  rf_in --> [ustpa_driver] --> [T1 2.5:5.2 nH] ------------+---------> g_main --+
- 50 ohm     res-feedback CS                               +-- 4 pF --> g_aux ---+
-            nfet_01v8 96 um                      vb_aux -- 1.15 kohm --^        |
-                                                                                |
+ 50 ohm     res-feedback CS    T1 AC ground               +-- 4 pF --> g_aux ---+
+            nfet_01v8 96 um    on vss_drv        vb_aux -- 1.15 kohm --^        |
+            source on vss_drv                                                   |
    rf_out <-- [T2 2.7:1.6 nH, 1.7 pF] <-- d -- [ustpa_pa_core] main 320 um + aux 128 um
-   50 ohm       primary on vdd_pa                  under one CG (2000 um, L 0.5), drawn
+   50 ohm       primary on vdd_pa,                 under one CG (2000 um, L 0.5), drawn
+                secondary on vss_out               sources on vss_pa
+
+ vdd_pa  100 pF, and 200 pF with 2.2 ohm, to vss_pa     ground pads: vss_drv 2, vss_pa 4,
+ vdd_drv  50 pF, and 100 pF with 3.2 ohm, to vss_drv                 vss_out 2
 ```
 
 The transformers are lumped models (k 0.75, Q 12 at 2.44 GHz) outside the drawn core. The bias
