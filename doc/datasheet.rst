@@ -18,19 +18,23 @@ The output transformer carries the drain's DC feed and presents an 81 to 92 ohm 
 
   iref, code_m[3:0], code_a[3:0]
     |
-  [ustpa_bias_level]                       vb_main, vb_aux, vb_drv, casg
-    ustpa_bias    replica mirrors, trim strings  ---------------------------+
-    ustpa_vbuf x2 gate bias buffers, 10 pF each                             |
-    ustpa_casbuf  native follower, 88 pF (drawn)                            |
-                                                                            v
-  [ustpa_rf_level]                   vb_main -- 150 ohm --+-- 10 pF
-                                                          | (cold end)
-  rf_in --> [ustpa_driver] --> [T1 2.5:5.2 nH] -----------+---------> g_main --+
-  50 ohm     res-feedback CS                              +-- 4 pF --> g_aux ---+
-                                                 vb_aux -- 1.15 kohm --^        |
-                                                                                |
+  [ustpa_bias_level]  on vss_pa             vb_main, vb_aux, vb_drv, casg
+    ustpa_bias     replica mirrors, trim strings  ----------------------------+
+    ustpa_vbuf x2  gate bias buffers, 10 pF each                              |
+    ustpa_casbuf   native follower, 88 pF (drawn)                             |
+                                                                              v
+  [ustpa_rf_level]                    vb_main -- 150 ohm --+-- 10 pF to vss_pa
+                                                           | (cold end)
+  rf_in --> [ustpa_driver] --> [T1 2.5:5.2 nH] ------------+---------> g_main --+
+  50 ohm     res-feedback CS    T1 AC ground               +-- 4 pF --> g_aux ---+
+             nfet_01v8 96 um    on vss_drv        vb_aux -- 1.15 kohm --^        |
+             source on vss_drv                                                   |
     rf_out <-- [T2 2.7:1.6 nH, 1.7 pF] <-- d -- [ustpa_pa_core] main 320 um + aux 128 um
-    50 ohm       primary on vdd_pa                  under one CG (2000 um, L 0.5), drawn
+    50 ohm       primary on vdd_pa,                 under one CG (2000 um, L 0.5), drawn
+                 secondary on vss_out               sources on vss_pa
+
+  vdd_pa  100 pF, and 200 pF with 2.2 ohm, to vss_pa     ground pads: vss_drv 2, vss_pa 4,
+  vdd_drv  50 pF, and 100 pF with 3.2 ohm, to vss_drv                 vss_out 2
 
 The main gate takes its bias through the input transformer's secondary, whose cold end is a
 10 pF RF return fed through 150 ohm from the main gate bias buffer. The aux gate is coupled
@@ -164,8 +168,8 @@ main 8 and aux 10, chosen at tt_3v3_27, at every corner.
 4 Electrical characteristics
 ============================
 
-The figures below come from ``signoff run signoff/ustpa.toml`` at commit 2e6b7eb on
-2026-12-21, with the power stage and the cascode buffer simulated from their extracted
+The figures below come from ``signoff run signoff/ustpa.toml`` at commit cdc8d57 on
+2026-12-21, on the bare IP with its three ground pins at 0 V, with the power stage and the cascode buffer simulated from their extracted
 netlists (Magic, capacitance only) and the rest from schematics. The sign-off table labels
 these rows "on the schematic" because part of the circuit is still schematic. Rows marked
 model come from the behavioural model identified on the same circuit at the same corner.
@@ -244,15 +248,15 @@ The electrical characteristics at the four signed corners are listed below.
    * - model against transistors (dB, model)
      - 2 max
      - 0.19
-     - 0.44
+     - 0.45
      - 0.24
      - 0.41
    * - worst step settling of the model sweeps (%, own row)
      - 0.02 max
      - 0.0167
-     - 0.0182
      - 0.0196
-     - 0.0170
+     - 0.0196
+     - 0.0171
    * - EVM, 64-QAM OFDM at 0 dBm (%, model, stretch)
      - 7.94 max
      - 1.03
@@ -578,7 +582,7 @@ far this identification sits from the transistors at nominal bias: 0.19, 0.44, 0
 8 Stability and settling
 ========================
 
-Mu stays above 1 from 0.1 to 10 GHz at every corner and crossing. Its least value, 1.010
+Mu stays above 1 from 0.1 to 10 GHz at every corner and crossing, bare and bonded (section 9). Its least value, 1.010
 (ss_3v0_m20 and ss_3v0_85), falls at the top of the sweep, where the nearly lossless output
 network makes mu about 1/|S22|, not where the stage has loop gain. The cascode buffer holds
 casg at 20 to 25 ohm at 80 MHz (own row casg_zout, 30 ohm max). Each gate bias buffer keeps
@@ -588,13 +592,168 @@ the vbuf_loop bench). The bias block needs no start-up circuit, because iref dri
 diode directly and every buffer takes its current from iref.
 
 After a step from small signal to the two-tone envelope peak, the output phasor read from
-6 ns on stays within 0.045 % of its final value at ss_3v0_m20 and 0.017 % at ff_3v6_m20
-(``.ci/run`` on 2026-12-21, own row settle_error, 0.1 % max), and within 0.032 % at
+6 ns on stays within 0.044 % of its final value at ss_3v0_m20 and 0.017 % at ff_3v6_m20
+(``signoff run`` at cdc8d57, own row settle_error, 0.1 % max), and within 0.032 % at
 tt_3v3_27 (``make memory``). The worse two-tone product moves by at most 0.22 dB between 80
 and 20 MHz tone spacing at tt_3v3_27, ss_3v0_m20 and ff_3v6_m20 (``make memory``).
 
-9 Layout
-========
+9 Package and bonding
+=====================
+
+The IP is meant to be wire-bonded. Each ground pin closes its own loop on chip: the driver's
+drain current through the input transformer's primary and its 20 pF return on vss_drv, the
+power stage's gate loop through the 10 pF secondary return on vss_pa, its drain loop through
+the vdd_pa decoupling on vss_pa, and the load current through the output transformer's
+secondary on vss_out. The load current alone returns through the vss_out wires, so no other
+wire may run beside them, and the code pads stand on either side of the output's pads for
+that reason. Each supply carries a lossy branch beside its decoupling, which holds the pad
+impedance under 5 ohm on vdd_pa and 7 ohm on vdd_drv where the wire would otherwise ring with
+the decoupling near 0.5 GHz. iref reaches the reference mirror through 2 kohm and 5 pF, so a
+board capacitor on iref is allowed.
+
+The harness that the bonded rows and runs use is listed below (``benches/package.inc``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - value
+   * - ground pad wire
+     - 0.5 nH, 25 mohm
+   * - supply and iref pad wire
+     - 1 nH, 50 mohm
+   * - coupling in pad order
+     - k 0.3 to the next pad, 0.15 to the one after, within and across nets
+   * - RF pads
+     - reference planes, no wire
+   * - code pads
+     - no wire, tied through 1 kohm at the board
+   * - board capacitor on iref
+     - 100 pF
+
+The on-chip decoupling and the substrate estimates are listed below. vss_out carries no
+substrate tap. Its capacitance to the substrate is estimated from the kit's metal 5
+capacitance over its pads, route, half the secondary and the output capacitor's plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - value
+     - between
+   * - vdd_pa decoupling
+     - 100 pF, and 200 pF in series with 2.2 ohm
+     - vdd_pa and vss_pa
+   * - vdd_drv decoupling
+     - 50 pF, and 100 pF in series with 3.2 ohm
+     - vdd_drv and vss_drv
+   * - iref filter
+     - 2 kohm in series, 5 pF to vss_pa
+     - iref and the reference mirror
+   * - substrate between tap rings (estimate)
+     - 10 ohm
+     - vss_drv and vss_pa
+   * - vss_out to substrate (estimate)
+     - 0.3 pF
+     - vss_out and vss_pa
+
+The layout must keep vss_out apart from the other grounds. Bonded at ff_3v6_m20_rhi, mu falls
+below 1 with a resistive path under 100 ohm from vss_out to vss_drv (0.935 with 30 ohm) or
+with 1 pF from vss_out to the substrate (0.899), while any substrate resistance from 0.1 ohm
+to open between vss_drv and vss_pa leaves it at 1.010 or more (copies of the sp_package
+bench, design review section 8).
+
+The bonded rows at the four signed corners are listed below (``signoff run`` at commit
+cdc8d57, 2026-12-21, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt_3v3_27
+     - ss_3v0_m20
+     - ss_3v0_85
+     - ff_3v6_m20
+   * - mu bonded, 0.1 to 10 GHz (own row package_mu)
+     - above 1
+     - 1.036
+     - 1.030
+     - 1.030
+     - 1.041
+   * - S11 bonded, 2.40 to 2.4835 GHz (dB, own row package_s11)
+     - -9 max
+     - -18.6
+     - -14.1
+     - -12.2
+     - -17.0
+   * - S21 bonded at 2.44 GHz (dB)
+     -
+     - 22.1
+     - 22.6
+     - 20.4
+     - 24.8
+
+``make package`` at cdc8d57 (2026-12-21, extracted core) ran the whole circuit on the harness,
+with the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt_3v3_27
+     - ss_3v0_85
+     - ff_3v6_m20
+   * - transient gain, -20 dBm tone (dB)
+     - 22.0
+     - 20.3
+     - 24.6
+   * - IMD3 at 1 dBm per tone (dBc)
+     - -41.0
+     - -39.5
+     - -38.7
+   * - OP1dB (dBm)
+     - 15.0
+     - 13.5
+     - 15.3
+   * - PAE at OP1dB (%)
+     - 35.6
+     - 31.0
+     - 34.1
+
+The same run gave mu 1.028 to 1.043 and S11 -15.2 to -24.6 dB at the six range crossings. It
+also stepped the board side of vdd_pa by 100 mV in 1 ns, quiescent and under a 1 dBm tone.
+The results are listed below. The settling band is 2 mV, and the ring ratio is the largest
+deviation in the second half of the 150 ns record over the largest in the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_3v6_m20
+     - ss_3v0_m20
+   * - on-die vdd_pa overshoot, settled within (mV, ns)
+     - 43, 6.6
+     - 40, 5.3
+   * - casg shift, peak deviation, settled within (mV, mV, ns)
+     - 5.7, 3.9, 49
+     - 10.8, -9.3, 11
+   * - worst ring ratio over every node
+     - 0.14
+     - 0.06
+   * - largest gate bias deviation (mV)
+     - 0.90
+     - 0.81
+   * - output amplitude shift, settled within 0.02 % (%, ns)
+     - 0.53, 107
+     - 0.55, 82
+
+.. figure:: datasheet_package.png
+
+   Figure 7. mu against frequency, bare and bonded, extracted core.
+
+10 Layout
+=========
 
 The power stage and the cascode buffer are drawn by Magic Tcl scripts from the kit's device
 generators. The power stage places 80 main and 32 aux fingers in one common-centroid row,
@@ -623,13 +782,13 @@ Both blocks pass DRC with zero errors and LVS with a match (``signoff/ustpa_pa_c
 
 .. figure:: layout_ustpa_pa_core.png
 
-   Figure 7. ustpa_pa_core layout (layout/picture.py).
+   Figure 8. ustpa_pa_core layout (layout/picture.py).
 
 .. figure:: layout_ustpa_casbuf.png
 
-   Figure 8. ustpa_casbuf layout (layout/picture.py).
+   Figure 9. ustpa_casbuf layout (layout/picture.py).
 
-10 Open items
+11 Open items
 =============
 
 The item below stands in ``signoff/pending``.
@@ -645,3 +804,10 @@ Further limits of what was run:
 - No antenna or density rules were run.
 - ``make mismatch-corners`` was not repeated after the gate bias feeds changed.
 - The new gate bias buffers, their capacitors and the casg load are not drawn.
+- The pad ring, the ESD devices and the seal ring are not drawn. The substrate between the
+  grounds and vss_out's capacitance to it are estimates, not extracted.
+- The bond wires carry their DC resistance only. The bonded figures were run with no package
+  body, lead frame or board trace beyond the harness.
+- ``make crossings``, ``make trim-corners`` and ``make mismatch-corners`` were not repeated
+  after the ground pins were split. The bare circuit differs from the one they ran by the iref
+  filter alone.

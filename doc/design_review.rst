@@ -894,3 +894,194 @@ below 0.18 %. The model bench at the six crossings is recorded in the crossings 
 against 45.0 and 7.2 minutes for the landed 5cbaeb2 measured the same way. The mismatch samples
 took 17.8 CPU minutes (19.4 before) and the model bench 10.9 (11.8 before). The README gives
 each bench's share.
+
+8 Package interface
+===================
+
+Bonded into a package on one ground pin, the IP oscillated (failure note on the single
+ground). The top level now brings out three grounds on eight pads, each loop closes on chip
+on its own ground, the supply decoupling is damped, and the whole circuit runs on a harness
+of coupled bond wires (``benches/package.inc``). Figures below are on the extracted power
+stage and cascode buffer with trim codes main 8 and aux 10.
+
+8.1 What was built
+------------------
+
+The items below give each change with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - action
+     - test or run
+   * - K1
+     - The output transformer's secondary, the stage's sources, the driver's source and the
+       input's return met on one vss pin, so the output current flowed through the
+       inductance that the input returned through (mu -0.40 near 2.55 GHz at ff_3v6_m20
+       with 0.5 nH in the ground, runs at 8489225).
+     - high
+     - Three ground pins: vss_drv (driver, input return, T1 primary's AC ground, vdd_drv
+       decoupling), vss_pa (sources, main gate return, aux feed, bias level, casg, vdd_pa
+       decoupling) and vss_out (T2 secondary and output capacitor). Two, four and two pads.
+     - own rows package_mu and package_s11 at every locked corner; ``signoff run`` at
+       cdc8d57: least mu 1.030 (ss_3v0_m20, 9.2 GHz), worst S11 -12.2 dB (ss_3v0_85)
+   * - K2
+     - The 1 nH supply wires ring with the on-chip decoupling near 0.5 GHz.
+     - high
+     - A lossy branch on each supply: 200 pF with 2.2 ohm on vdd_pa, 100 pF with 3.2 ohm on
+       vdd_drv (kit poly resistors).
+     - review case 2 (8.2): pad impedance 3.6 to 4.5 ohm on vdd_pa and 6.8 ohm on vdd_drv,
+       against 100 to 111 ohm and 68 to 76 ohm undamped
+   * - K3
+     - No bench held the IP bonded.
+     - high
+     - Harness with every ground, supply and bias pad on its own wire (0.5 or 1 nH, DC
+       resistance of 25 um gold), coupled in pad order with k 0.3 and 0.15, RF pads as the
+       reference planes. Bonded copies of the sp, tone, two-tone and compression benches.
+     - ``make package`` (8.3); sp_package at the six crossings
+   * - K4
+     - A pin-out slip had no fault to show that the rows catch it.
+     - medium
+     - Planted fault: the RF level's three grounds on vss_pa inside the top level.
+     - fault check of ``signoff run`` at cdc8d57: package_mu 0.176 at 2.59 GHz at
+       ff_3v6_m20, below 1 at all four corners
+   * - K5
+     - No bench showed the bias loops after a step on vdd_pa.
+     - medium
+     - supply_step bench: a 100 mV step on the board side of the vdd_pa wire, quiescent and
+       under a 1 dBm tone, each bias node read on whole carrier periods (ustpa.supplystep).
+     - test_supplystep (17 cases); ``make package`` (8.3)
+   * - K6
+     - Bonded, the compression bench read device voltages against the board's ground,
+       up to 15 mV optimistic at the CS drain (review finding B4).
+     - low
+     - Both harnesses name the die's grounds pad_vss_drv, pad_vss_pa and pad_vss_out, and
+       the bench reads against them.
+     - compression and compression_package benches
+
+8.2 Review of the pin-out
+-------------------------
+
+One reviewer with no part in the change read the requirements, the plan and the first
+pin-out, and worked the cases through with bonded sp and transient runs. That pin-out had a
+vss_pa pad on either side of the output's two vss_out pads, no filter on iref and no
+substrate between the grounds. The findings and what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - action
+     - test or run
+   * - B1
+     - A resistive path between vss_drv and vss_out breaks stability: mu 0.566 at 2.96 GHz
+       with 10 ohm, 0.958 with 50 ohm and 1.0055 with 70 ohm at ff_3v6_m20, 0.9885 with
+       70 ohm at ff_3v6_m20_rhi. A substrate node at 10 ohm to each ground gave 0.956. Only
+       the input's return against the load's return matters. Joining vss_drv to vss_pa or
+       vss_pa to vss_out alone left mu at 1.020 and 1.037.
+     - high
+     - vss_out carries no tap, so it meets the substrate only by capacitance. The top level
+       holds the estimates Rsub_drv (10 ohm, vss_drv to vss_pa) and Csub_out (0.3 pF,
+       vss_out to vss_pa, from the kit's metal 5 capacitance over two pads, the route, half
+       the secondary and the output capacitor's plate). No tap, seal ring or ground shield
+       may join vss_out to another ground.
+     - rerun on the revised pin-out (below): drv-out 100 ohm 1.064, 30 ohm 0.935 at
+       ff_3v6_m20_rhi; Rsub_drv 0.1 ohm to open at least 1.010
+   * - B2
+     - A board capacitor on iref lowers mu to 0.9967 at 3.74 GHz at ff_3v6_m20_rhi (100 pF),
+       through the iref wire's coupling to the vdd_drv and vss_pa wires and the reference
+       mirror's gate. The harness fed iref from an ideal source.
+     - medium
+     - 2 kohm and 5 pF between the iref pin and the reference mirror. The harness holds
+       100 pF on iref at the board.
+     - rerun: 10 pF and 1 nF on iref give 1.0279 at ff_3v6_m20_rhi, as 100 pF does
+   * - B3
+     - ``make package`` named a supply_step bench that did not exist, so nothing showed
+       the 100 mV step.
+     - medium
+     - supply_step bench and ustpa.supplystep (K5).
+     - ``make package`` (8.3)
+   * - B4
+     - The bonded compression bench read vds_cs_min against the board's ground, 0.489 V
+       against 0.479 V on the die's ground at ff_3v6_m20.
+     - low
+     - K6.
+     - compression_package in ``make package``
+   * - B5
+     - Found in the rerun of B1, not by the reviewer: with the first pad order, 1 to 3 ohm
+       of substrate between vss_drv and vss_pa gave mu 0.993 and 0.988 near 2.85 GHz at
+       ff_3v6_m20_rhi, because the vss_pa wires beside the output's pads carried 2 to 8 %
+       of the load current.
+     - high
+     - The code pads, which carry no controlled wire, stand on either side of the output's
+       pads, so the vss_out wires couple only to each other. The two spare vss_pa pads sit
+       beside vdd_pa (failure note on the output return's coupling).
+     - rerun: Rsub_drv 0.1, 1, 3, 30 and 100 ohm and open give 1.0103, 1.0124, 1.0168,
+       1.0445, 1.0467 and 1.0302 at ff_3v6_m20_rhi
+
+The reviewer found no fault in the cases below, on the first pin-out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - case
+     - result
+     - run
+   * - current loops
+     - The input current returns on the vss_drv wires (0.46 and 0.33 of the port current)
+       and the vdd_drv wire (0.27), the load current on the vss_out wires (0.51 and 0.49).
+       The gate loop and the drain loop close on chip.
+     - DC and 2.44 GHz AC at ff_3v6_m20
+   * - supply resonances and the step
+     - After the step the on-die vdd_pa deviation in successive 2 ns windows is 23.8, 10.7,
+       4.4, 1.0 and 0.45 mV at ff_3v6_m20. Undamped, the ring decays from 79 to 30 mV over
+       22 ns and puts -50 dBc sidebands on the output.
+     - bonded transients at ff_3v6_m20 and ss_3v0_m20
+   * - mode near 0.5 to 1.4 GHz
+     - On one common ground of 0.1 or 0.2 nH, mu reaches -0.72 to -0.97 near 1 to 1.4 GHz
+       at ff_3v6_m20, damped or not. Split grounds alone give 1.021, so the mode comes from
+       the driver's return sharing the stage's ground.
+     - sp with one ground wire, damped and undamped
+   * - one ground bond missing
+     - Each of the eight ground wires removed in turn: mu at least 1.0118, S11 no worse than
+       -12.1 dB.
+     - sp_package at ff_3v6_m20, tt_3v3_27, ff_3v6_m20_rhi and ss_3v0_85
+   * - transformer interwinding capacitance
+     - 50 to 300 fF across T1 or T2: mu 1.0196 to 1.078, S11 no worse than -16.6 dB.
+     - sp_package at ff_3v6_m20 and tt_3v3_27
+   * - RF pads bonded
+     - 0.5 or 1 nH on the RF pads, coupled to the flanking grounds: mu at least 1.010.
+     - sp_package at the ten corners
+   * - mu above 10 GHz
+     - At least 1.006 up to 20 GHz.
+     - sp_package to 20 GHz at ff_3v6_m20 and tt_3v3_27
+
+The failing cases were run again on the revised pin-out at ff_3v6_m20 and ff_3v6_m20_rhi
+(``signoff sim benches/crossings.toml sp_package`` on copies). Removing any one ground wire
+leaves mu at 1.021 or more at both. At ff_3v6_m20_rhi, Csub_out at 0.5 and 0.7 pF gives 1.067
+and 1.040, while 1 pF gives 0.899 at 5.1 GHz, and 2 pF gives 0.940 at 5.4 GHz at ff_3v6_m20
+even with the substrate path to vss_drv open. That bound is the layout's to keep. The reviewer
+did not read the revision.
+
+8.3 Records
+-----------
+
+``signoff run signoff/ustpa.toml`` at cdc8d57 on 2026-12-21 ended SIGNOFF PASS. On the bare
+IP every figure of the README's table for 2e6b7eb came out the same at its printed precision,
+except the model agreement at ss_3v0_m20 (0.45 from 0.44 dB, short sweep), the model's worst
+step settling at ss_3v0_m20 (0.0196 from 0.0182 %), settle_error (0.044 from 0.045 %) and
+mismatch_settling (0.01999 from 0.0198 %). The iref filter is the only change to the bare
+circuit, and its pole on the reference mirror is the likely cause, which was not checked by a
+run. The bonded rows gave mu 1.030 to 1.041 and S11 -12.2 to -18.6 dB. The run took 50.0 CPU
+minutes and 7.6 minutes of wall time on 8 cores, against 44.6 and 6.9 minutes at 2e6b7eb.
+
+``make package`` at cdc8d57 took 14.7 CPU minutes and 5.7 minutes of wall time. Its figures
+are given in the datasheet (section 9).

@@ -43,13 +43,15 @@ same RF level with both gate feeds on one bias.
 
 ## 1 Results
 
-The table below comes from `signoff run signoff/ustpa.toml` on commit 2e6b7eb on 2026-12-21,
+The table below comes from `signoff run signoff/ustpa.toml` on commit cdc8d57 on 2026-12-21,
 with the trim codes of `benches/trim.inc` (main 8, aux 10) held at every corner, and it ended
 SIGNOFF PASS. The `.ci/run` of this design is recorded at the end of this section. The power
 stage and the cascode buffer are simulated from their extracted netlists (Magic, capacitance
 only), and the driver, bias block, gate bias buffers and transformers from their schematics. signoff labels these figures "schematic" because part of
 the circuit is still schematic. Rows marked model come from the behavioural model, identified
-on the same circuit at the same corner.
+on the same circuit at the same corner. The specification's rows hold the bare IP, with its
+three ground pins at the board's 0 V. The rows marked bonded hold it on the package harness of
+section 2 (own rows package_mu and package_s11).
 
 | row | limit | tt_3v3_27 | ss_3v0_m20 | ss_3v0_85 | ff_3v6_m20 |
 |---|---|---|---|---|---|
@@ -61,20 +63,22 @@ on the same circuit at the same corner.
 | S11, 2.40 to 2.4835 GHz (dB) | -9 max | -19.9 | -15.1 | -12.7 | -15.2 |
 | mu, 0.1 to 10 GHz | above 1 | 1.014 | 1.010 | 1.010 | 1.019 |
 | transient gain, -20 dBm tone (dB) | 13 min | 22.1 | 22.4 | 20.2 | 24.8 |
+| mu bonded, 0.1 to 10 GHz (own row) | above 1 | 1.036 | 1.030 | 1.030 | 1.041 |
+| S11 bonded, 2.40 to 2.4835 GHz (dB, own row) | -9 max | -18.6 | -14.1 | -12.2 | -17.0 |
 | model IMD3 at 1 dBm per tone (dBc, model) | | -40.7 | -41.5 | -39.2 | -38.9 |
-| model against transistors (dB, model) | 2 max | 0.19 | 0.44 | 0.24 | 0.41 |
-| worst step settling of the model sweeps (%, own row) | 0.02 max | 0.0167 | 0.0182 | 0.0196 | 0.0170 |
+| model against transistors (dB, model) | 2 max | 0.19 | 0.45 | 0.24 | 0.41 |
+| worst step settling of the model sweeps (%, own row) | 0.02 max | 0.0167 | 0.0196 | 0.0196 | 0.0171 |
 | EVM, 64-QAM OFDM at 0 dBm (%, model, stretch) | 7.94 max | 1.03 | 0.96 | 1.22 | 1.23 |
 | quiescent power (mW) | 70 max | 39.6 | | | |
 | MGTR improvement over one bias (dB, stretch) | 6 min | 0.29 | | | |
 | vb_aux sigma over 30 seeds (V, own row, schematic) | 0.005 max | 0.0041 | | | |
-| output error 6 ns after a step (%, own row) | 0.1 max | | 0.045 | | 0.017 |
+| output error 6 ns after a step (%, own row) | 0.1 max | | 0.044 | | 0.017 |
 | main and aux bias buffer phase margin (deg, own rows) | 45 min | 82.4, 81.6 | 83.7, 83.0 | 83.4, 82.8 | 81.4, 80.5 |
 
-The model's agreement is the worst of several cases at each corner: the full sweep (0.11,
-0.05, 0.24 and 0.41 dB at the four corners), the mismatch samples' short sweep at nominal bias
-(0.19, 0.44, 0.03 and 0.20 dB), and at tt_3v3_27 the aux gate bias moved by +10 and -10 mV
-and identified from short sweeps (0.15 and 0.18 dB). The ninth order won on held-back steps at
+The model's agreement is the worst of several cases at each corner: the full sweep (0.12,
+0.06, 0.24 and 0.41 dB at the four corners), the mismatch samples' short sweep at nominal bias
+(0.19, 0.45, 0.04 and 0.20 dB), and at tt_3v3_27 the aux gate bias moved by +10 and -10 mV
+and identified from short sweeps (0.15 and 0.19 dB). The ninth order won on held-back steps at
 every corner. At the six range crossings the same bench gave 0.10 to 0.34 dB (`make crossings`'
 model bench at 2e6b7eb, recorded in `doc/crossings.rst`).
 
@@ -91,9 +95,32 @@ two corners.
 | ff_3v6_m20 | -30 max | -38.4 (sample 30) | -38.9 | 0.45 | make mismatch-corners |
 
 The fit residual of every sample at tt_3v3_27 stays at or below 0.10 % (own row model_fit,
-1 % max), and every step of every sample settled (mismatch_settling, 0.0198 % worst, read by
+1 % max), and every step of every sample settled (mismatch_settling, 0.01999 % worst, read by
 7.1 ns). The MGTR stretch row stays short after three recorded attempts. The open items stand
 in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
+
+The IP has three ground pins on eight pads, which must stay apart on the die: vss_drv
+(driver, input return, input transformer's primary, two pads beside rf_in), vss_pa (stage
+sources, gate returns, bias level, vdd_pa decoupling, four pads beside vdd_pa) and vss_out
+(output transformer's secondary and output capacitor, two pads beside rf_out). The pin table
+and the pad order are in the datasheet (sections 2 and 9). `benches/package.inc` bonds every
+ground, supply and bias pad through its own wire (0.5 nH a ground pad, 1 nH a supply or bias
+pad) coupled to its neighbours in pad order (k 0.3 and 0.15), with 100 pF on iref at the
+board. `make package` on cdc8d57 (2026-12-21, 14.7 CPU minutes) ran the whole circuit on that
+harness, and its figures are listed below.
+
+| bonded run | tt_3v3_27 | ss_3v0_85 | ff_3v6_m20 |
+|---|---|---|---|
+| transient gain, -20 dBm tone (dB) | 22.0 | 20.3 | 24.6 |
+| IMD3 at 1 dBm per tone (dBc) | -41.0 | -39.5 | -38.7 |
+| OP1dB (dBm) | 15.0 | 13.5 | 15.3 |
+| PAE at OP1dB (%) | 35.6 | 31.0 | 34.1 |
+
+The same run gave mu 1.028 to 1.043 and S11 -15.2 to -24.6 dB bonded at the six range
+crossings. After a 100 mV step on the board side of vdd_pa, casg settles within 2 mV in 49 ns
+at ff_3v6_m20 and 11 ns at ss_3v0_m20 with no ring-up (the largest deviation in the second
+half of the record is 0.14 and 0.06 of that in the first), and the gate biases move by less
+than 1 mV, quiescent and under a 1 dBm tone.
 
 The drawn blocks pass their own configurations (SIGNOFF PASS in the `.ci/run` below): zero DRC errors
 and an LVS match for each, and one row on each block's extracted netlist.
@@ -145,6 +172,10 @@ elsewhere, which this machine does not reproduce: the landed design took 45.0 mi
 sweep's cost, and the denser full sweep, the longer settled short sweep, its gain run and the
 short-sweep case at every corner took most of that back, so the whole run is only 1 % cheaper.
 
+At cdc8d57, with the bonded sp bench at four corners and the planted pin-out fault's four
+bonded sp runs added, the whole run took 50.0 CPU minutes and 7.6 minutes of wall time,
+measured the same way.
+
 ## 2 Use
 
 Run one bench at one corner (the main bench at typical here):
@@ -171,6 +202,7 @@ The other targets run outside CI.
 | `make trim-corners` | the aux code four steps either side of the held code at every corner and crossing |
 | `make crossings` | the whole circuit, the model bench and the bias and buffer benches at the six range crossings |
 | `make memory` | the settling bench and the two-tone at 80 and 20 MHz spacing at tt_3v3_27, ss_3v0_m20 and ff_3v6_m20 |
+| `make package` | the whole circuit bonded: tone, two-tone and compression at tt_3v3_27, ss_3v0_85 and ff_3v6_m20, the 100 mV vdd_pa step at ff_3v6_m20 and ss_3v0_m20, and the bonded sp bench at the six crossings |
 | `make stress` | device currents and voltages near compression, on the schematic core |
 | `make bias-mismatch` | the bias block's 30 fixed-seed mismatch samples |
 | `make model CORNER=...` | a fresh identification of the behavioural model at that corner, with its coefficients and IMD3 |
@@ -223,6 +255,7 @@ ngspice's binary transient and ac files.
 |---|---|
 | `python -m ustpa.twotone out.raw --tones 2.40e9 2.48e9` | power per tone, lower and upper IMD3 |
 | `python -m ustpa.mu sp.s2p` | least mu from 0.1 to 10 GHz |
+| `python -m ustpa.supplystep step.raw` | settling and ring-up of the bias nodes and the output after a supply step |
 | `python -m ustpa.compression table.txt` | OP1dB and PAE from the eight-step ramp |
 | `python -m ustpa.model SWEEP...` | the model's coefficients and its IMD3 at 1 dBm per tone, from sweeps in any order |
 | `python -m ustpa.evm model.json` | EVM of the OFDM record through an identified model |
@@ -233,7 +266,7 @@ ngspice's binary transient and ac files.
 | folder | holds |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block, the bias and RF levels, and `ustpa_top.spice` |
-| `benches/` | ngspice decks, the common harness, the shared two-tone files (`twotone*.inc`), the crossing corners and the generated `trim.inc` |
+| `benches/` | ngspice decks, the bare and bonded harnesses (`harness.inc`, `package.inc`), the shared bench bodies (`*.inc`), the crossing corners and the generated `trim.inc` |
 | `ustpa/` | the Python measurements, the behavioural model and the model benches |
 | `tests/` | pytest cases (`cases/`) and planted faults (`faults/`) |
 | `layout/` | Magic Tcl layout scripts and the layout picture script |
