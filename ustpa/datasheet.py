@@ -238,19 +238,26 @@ def plot_sparameters(curves, footer):
     focus.set_title("S21 (solid) and S11 (dashed), dB", fontsize=9)
     focus.legend(fontsize=6, loc="center left")
 
-    # The axis is held near mu = 1 so that the margin stays readable beside the
-    # resonant peaks.
+    _stability_axis(stability, curves, "Stability factor mu", "least")
+    return _finish(figure)
+
+
+def _stability_axis(axis, curves, title, note):
+    """Least mu of the worst corner, with the axis held near mu = 1.
+
+    The axis is held near 1 so that the margin stays readable beside the
+    resonant peaks.
+    """
     worst = min(curves, key=lambda corner: curves[corner]["mu"].min())
     index = int(np.argmin(curves[worst]["mu"]))
-    stability.axhline(1.0, color="tab:red", linewidth=0.8, linestyle="--")
-    stability.annotate(f"least {curves[worst]['mu'][index]:.3f} at "
-                       f"{curves[worst]['frequency'][index] / 1e9:.2f} GHz, {worst}",
-                       (0.03, 0.95), xycoords="axes fraction", va="top", fontsize=7)
-    stability.set_xlim(FULL[0] / 1e9, FULL[1] / 1e9)
-    stability.set_ylim(MU_RANGE)
-    stability.set_xlabel("Frequency (GHz)", fontsize=8)
-    stability.set_title("Stability factor mu", fontsize=9)
-    return _finish(figure)
+    axis.axhline(1.0, color="tab:red", linewidth=0.8, linestyle="--")
+    axis.annotate(f"{note} {curves[worst]['mu'][index]:.3f} at "
+                  f"{curves[worst]['frequency'][index] / 1e9:.2f} GHz, {worst}",
+                  (0.03, 0.95), xycoords="axes fraction", va="top", fontsize=7)
+    axis.set_xlim(FULL[0] / 1e9, FULL[1] / 1e9)
+    axis.set_ylim(MU_RANGE)
+    axis.set_xlabel("Frequency (GHz)", fontsize=8)
+    axis.set_title(title, fontsize=9)
 
 
 def plot_package(bare, bonded, footer):
@@ -263,16 +270,8 @@ def plot_package(bare, bonded, footer):
         stability.semilogx(bonded[corner]["frequency"] / 1e9, bonded[corner]["mu"], color=color,
                            linewidth=1.0, linestyle=(0, (6, 3)))
 
-    worst = min(bonded, key=lambda corner: bonded[corner]["mu"].min())
-    index = int(np.argmin(bonded[worst]["mu"]))
-    stability.axhline(1.0, color="tab:red", linewidth=0.8, linestyle="--")
-    stability.annotate(f"bonded: least {bonded[worst]['mu'][index]:.3f} at "
-                       f"{bonded[worst]['frequency'][index] / 1e9:.2f} GHz, {worst}",
-                       (0.03, 0.95), xycoords="axes fraction", va="top", fontsize=7)
-    stability.set_xlim(FULL[0] / 1e9, FULL[1] / 1e9)
-    stability.set_ylim(MU_RANGE)
-    stability.set_xlabel("Frequency (GHz)", fontsize=8)
-    stability.set_title("Stability factor mu, bare (solid) and bonded (dashed)", fontsize=9)
+    _stability_axis(stability, bonded, "Stability factor mu, bare (solid) and bonded (dashed)",
+                    "bonded: least")
     stability.legend(fontsize=6, loc="upper right")
     return _finish(figure)
 

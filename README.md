@@ -210,7 +210,8 @@ The other targets run outside CI.
 | `make mismatch-corners` | the model's mismatch samples at ss_3v0_m20 and ff_3v6_m20, which CI leaves out |
 | `make datasheet` | the datasheet curves in `doc/` from the last `make signoff` in this tree; without one it stops and names `make signoff` |
 
-Every target of this section but `make check` (which `.ci/run` calls, section 1) was run on a
+Every target of this section but `make check` (which `.ci/run` calls, section 1) and `make
+package` (added later and run at cdc8d57, section 1) was run on a
 fresh clone of commit c28144c on 2026-12-21, one after another in the order of this section,
 starting with `make bench` on an empty `build/`: the bench
 built the venv and both layouts first, `make trim` kept codes 8 and 10, `make datasheet`
