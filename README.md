@@ -134,12 +134,12 @@ The six range crossings and the trim over corners are recorded in `doc/crossings
 the bias settling and the two-tone at 20 and 80 MHz spacing in `doc/settling.rst` (`make
 memory`).
 
-The `.ci/run` of commit b74f219 (this design, before this record was added) in a fresh clone
-with an empty HOME on 2026-12-21 passed 130 tests, ended SIGNOFF PASS for
+The `.ci/run` of commit f099562 (this design, before this record was added) in a fresh clone
+with an empty HOME on 2026-12-21 passed 148 tests, ended SIGNOFF PASS for
 `signoff/ustpa.toml`, `signoff/ustpa_casbuf.toml` and `signoff/ustpa_pa_core.toml` and exited 0
-in 7.5 minutes on 8 cores (43.6 CPU minutes for the whole script). Its sign-off table is the
-same as that of the run above, figure for figure. The pending list holds only the MGTR stretch
-row, which gates nothing.
+in 9.8 minutes on 8 cores (55.8 CPU minutes for the whole script). Its sign-off figures are
+those of the run above. The pending list holds only the MGTR stretch row, which gates
+nothing.
 
 The CPU time of `signoff run signoff/ustpa.toml` (user plus system of the whole command by
 `/usr/bin/time`, on this 8-core machine with nothing else running) is listed below with the
