@@ -13,9 +13,9 @@ Xrf      rf_in rf_out vb_main vb_aux vb_drv casg vdd_pa vdd_drv
 *==============================================================================
 * Reference input filter
 *==============================================================================
-* The iref wire couples to the vdd_drv and vss_pa wires beside it, and a
-* board capacitor on iref then lowers mu to 0.997 at ff_3v6_m20_rhi. The
-* filter keeps that coupling off the reference mirror's gate.
+* The iref wire couples to the vdd_drv and vss_pa wires beside it. On the
+* first pad order a board capacitor on iref lowered mu to 0.997 at
+* ff_3v6_m20_rhi, and the filter keeps that coupling off the mirror's gate.
 XRiref  iref iref_in vss_pa  sky130_fd_pr__res_high_po W=0.69 L=3.2
 * 2 kohm, 60 mV at 30 uA
 XCiref  iref_in vss_pa       sky130_fd_pr__cap_mim_m3_1 W=50 L=50
