@@ -106,7 +106,7 @@ sources, gate returns, bias level, vdd_pa decoupling, four pads beside vdd_pa) a
 and the pad order are in the datasheet (sections 2 and 9). `benches/package.inc` bonds every
 ground, supply and bias pad through its own wire (0.5 nH a ground pad, 1 nH a supply or bias
 pad) coupled to its neighbours in pad order (k 0.3 and 0.15), with 100 pF on iref at the
-board. `make package` on cdc8d57 (2026-12-21, 14.7 CPU minutes) ran the whole circuit on that
+board. `make package` on cdc8d57 (2026-12-21, extracted core, 14.7 CPU minutes) ran the whole circuit on that
 harness, and its figures are listed below.
 
 | bonded run | tt_3v3_27 | ss_3v0_85 | ff_3v6_m20 |
