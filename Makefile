@@ -14,7 +14,7 @@ PY      := $(VENV)/bin/python
 
 .PHONY: all venv test bench trim signoff check bias-mismatch stress layout extract \
         pictures crossings trim-corners memory package identify model evm \
-        mismatch-corners datasheet clean
+        mismatch-corners linearity datasheet datasheet-linearity clean
 
 all: check
 
@@ -104,6 +104,12 @@ package: venv layout
 	exit $$status
 
 #------------------------------------------------------------------------------
+# IMD3 against output power and stage current
+#------------------------------------------------------------------------------
+linearity: venv layout
+	signoff sim $(CONFIG) linearity --corner tt_3v3_27 --out build/linearity
+
+#------------------------------------------------------------------------------
 # Layout and extraction
 #------------------------------------------------------------------------------
 LAYOUTS := ustpa_pa_core ustpa_casbuf
@@ -157,6 +163,15 @@ datasheet: $(SIGNOFF_RUN) venv
 
 $(SIGNOFF_RUN):
 	@echo "$@: no such run folder; make signoff (or make check) writes it" >&2; exit 1
+
+# The IMD3 against output power figure from the last make linearity
+LINEARITY_RUN := build/linearity
+
+datasheet-linearity: $(LINEARITY_RUN) venv
+	$(PY) -m ustpa.datasheet --linearity $(LINEARITY_RUN) doc
+
+$(LINEARITY_RUN):
+	@echo "$@: no such run folder; make linearity writes it" >&2; exit 1
 
 clean:
 	rm -rf build

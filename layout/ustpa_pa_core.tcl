@@ -9,9 +9,9 @@ load ustpa_pa_core
 #------------------------------------------------------------------------------
 # Sizes
 #------------------------------------------------------------------------------
-# Finger counts must be even: main 64 to 96, aux 32 to 80, common gate 160 to 240.
+# Finger counts must be even: main 64 to 96, aux 32 to 128, common gate 160 to 240.
 set main_fingers 80
-set aux_fingers  32
+set aux_fingers  96
 set cg_fingers   200
 set cs_width     4.0
 set cs_length    0.15
@@ -120,7 +120,7 @@ proc cg_strip {k} {
 # its own s strap, so s is no longer than the gap between the rows.
 set main_bus  [list [expr {$cs_half + 1.2}] [expr {$cs_half + 1.9}]]
 set aux_bus   [list [expr {$cs_half + 2.2}] [expr {$cs_half + 2.9}]]
-set s_strap   [list [expr {$cs_half + 3.2}] [expr {$cs_half + 3.2 + $strap}]]
+set s_strap   [list [expr {$cs_half + 4.4}] [expr {$cs_half + 4.4 + $strap}]]
 set cg_y      [expr {[lindex $s_strap 1] + 1.7 + $cg_half}]
 set d_strap   [list [expr {$cg_y + $cg_half + 1.9}] [expr {$cg_y + $cg_half + 1.9 + $strap}]]
 

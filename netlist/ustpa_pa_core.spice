@@ -9,9 +9,10 @@ XMmain  s g_main vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=320 nf=80
 * 80 x 4 um: Iq about 7 mA at 21 uA/um, its gm3 null, and the peak current for OP1dB
 
 * aux section, near threshold
-XMaux   s g_aux vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=128 nf=32
-+ ad=18.56 as=19.72 pd=137.28 ps=145.86
-* 32 x 4 um: near threshold its positive gm3 offsets the rest of the stage cubic at 1 mA or less
+XMaux   s g_aux vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=384 nf=96
++ ad=55.68 as=56.84 pd=411.84 ps=420.42
+* 96 x 4 um: near threshold its positive gm3 offsets the rest of the stage
+* cubic. At 32 x 4 um the trimmed stage stood 0.3 dB ahead of one shared bias.
 
 * common gate
 XMcg    d casg s vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2000 nf=200

@@ -10,8 +10,8 @@
 Xdriver rf_in drv vb_drv vdd_drv vss_drv ustpa_driver
 
 * The feed resistor drops 0.65 V, so the driver drain sits near 1.15 V and
-* peaks below 1.98 V. Four 400 ohm strips keep the current near 0.3 mA/um.
-XRfeed  vdd_drv feed vss_drv sky130_fd_pr__res_high_po W=5.73 L=5.76 m=4
+* peaks below 1.98 V. Five strips keep the current near 0.33 mA/um.
+XRfeed  vdd_drv feed vss_drv sky130_fd_pr__res_high_po W=5.73 L=4.6 m=5
 XCfeed  feed vss_drv sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56 m=2
 * 20 pF: AC ground for the primary
 XCdrv   drv vss_drv  sky130_fd_pr__cap_mim_m3_1    W=22.2 L=22.2
@@ -31,12 +31,14 @@ XCct    ct_main vss_pa   sky130_fd_pr__cap_mim_m3_1    W=70.56 L=70.56
 XRiso   vb_main ct_main vss_pa sky130_fd_pr__res_high_po W=5.73 L=1.35
 * 150 ohm: keeps the secondary's return current out of the buffer, 1.5 ns
 
-XCca    g_main g_aux     sky130_fd_pr__cap_mim_m3_1    W=44.6 L=44.6
-* 4 pF: the aux gate keeps nearly the main gate's swing. At 1 pF it fell to
-* 0.78 of it and the aux code lost its hold on IMD3.
-XRba    vb_aux  g_aux  vss_pa sky130_fd_pr__res_high_po W=0.69 L=1.32
-* 1.15 kohm: 5 ns with the 4 pF. 620 ohm took 1 dB of drive gain and OP1dB
-* down to 12.5 dBm at ss, 3.0 V, 85 C with low passives.
+XCca    g_main g_aux     sky130_fd_pr__cap_mim_m3_1    W=77.4 L=77.4
+* 12 pF: the aux gate keeps nearly the main gate's swing. With the 384 um aux
+* section, 4 pF left 2.3 dB of IMD3 at tt_3v3_27 (extracted core).
+XRba    vb_aux  g_aux  vss_pa sky130_fd_pr__res_high_po W=0.69 L=0.46
+* 740 ohm: 9 ns with the 12 pF. The 384 um section's mean gate current under
+* drive moved the gate 0.45 mV through 1.15 kohm and held the output 0.1 %
+* low for 20 ns at ss_3v0_m20. The stiffer driver makes the gate tank's extra
+* load cost 0.2 dB of gain.
 
 *==============================================================================
 * Power stage and output transformer

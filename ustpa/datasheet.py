@@ -36,6 +36,12 @@ MU_RANGE     = (0.9, 2.0)
 TONE_RANGE   = (-10.0, 8.0)   # dBm per output tone
 TONE_STEP    = 0.5
 
+LINEARITY_RUN = Path("spec") / "linearity" / TYPICAL / "linearity.json"
+STAGES        = {
+    "trimmed":   ("trimmed, MGTR", "black"),
+    "reference": ("one bias, equal current", "tab:orange"),
+}
+
 SIZE   = (6.0, 4.0)
 DPI    = 100
 SOURCE = "make datasheet (ustpa.datasheet) from {run}, {what}"
@@ -177,6 +183,34 @@ def read_mismatch(run_dir):
             values.append(read_log(path, ("imd3_dbc",))["imd3_dbc"])
         samples[corner] = np.array(values)
     return samples
+
+
+def read_linearity(path):
+    """IMD3 against output power per tone of both stages, from make linearity."""
+    try:
+        results = json.loads(_require_file(path).read_text())
+        curves = {}
+        for stage in STAGES:
+            points = results[stage]["points"]
+            if len(points) < 2:
+                raise MeasureError(f"{path}: {len(points)} {stage} points, a curve needs "
+                                   f"at least 2")
+            ordered = sorted(points, key=lambda point: point["pout_dbm"])
+            crossing = results[stage]["crossing"]
+            curves[stage] = {
+                "pout": np.array([float(point["pout_dbm"]) for point in ordered]),
+                "imd3": np.array([float(point["imd3_dbc"]) for point in ordered]),
+                "reached": np.array([bool(point["reached"]) for point in ordered]),
+                "crossing": None if crossing is None else float(crossing["pout_dbm"]),
+            }
+        limit = float(results["imd3_limit_dbc"])
+        corner = results["corner"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{path}: not a linearity results file ({error!r})") from None
+    for stage, curve in curves.items():
+        if not (np.all(np.isfinite(curve["pout"])) and np.all(np.isfinite(curve["imd3"]))):
+            raise MeasureError(f"{path}: a {stage} point is not finite")
+    return {"curves": curves, "limit": limit, "corner": corner}
 
 
 def constellation(run_dir):
@@ -388,6 +422,38 @@ def plot_evm(figures, footer):
     return _finish(figure)
 
 
+def plot_linearity(results, footer):
+    figure, axes = _figure(footer)
+    axis = axes[0][0]
+    limit = results["limit"]
+    for stage, curve in results["curves"].items():
+        label, color = STAGES[stage]
+        axis.plot(curve["pout"], curve["imd3"], color=color, linewidth=1.2, marker="o",
+                  markersize=3, label=label)
+
+        # levels that the level loop did not reach, at their measured power
+        missed = ~curve["reached"]
+        if np.any(missed):
+            axis.plot(curve["pout"][missed], curve["imd3"][missed], "x", color=color,
+                      markersize=6)
+        if curve["crossing"] is not None:
+            axis.plot(curve["crossing"], limit, "D", color=color, markersize=4,
+                      markerfacecolor="none")
+            axis.annotate(f"{curve['crossing']:.2f} dBm", (curve["crossing"], limit),
+                          xytext=(-4, 4 if stage == "trimmed" else -10),
+                          textcoords="offset points", ha="right", fontsize=7, color=color)
+    axis.axhline(limit, color="tab:red", linewidth=0.8, linestyle="--")
+    axis.annotate(f"limit {limit:g} dBc", (0.02, limit), xycoords=("axes fraction", "data"),
+                  xytext=(0, 2), textcoords="offset points", fontsize=7, color="tab:red")
+    axis.set_xlabel("Output power per tone (dBm)", fontsize=8)
+    axis.set_ylabel("IMD3, worse product (dBc)", fontsize=8)
+    corner = CORNERS.get(results["corner"], (results["corner"],))[0]
+    axis.set_title(f"IMD3 against output power, tones at 2.40 and 2.48 GHz, {corner}",
+                   fontsize=9)
+    axis.legend(fontsize=6, loc="lower right")
+    return _finish(figure)
+
+
 #==============================================================================
 # Command line
 #==============================================================================
@@ -428,18 +494,36 @@ def build(run_dir, out_dir):
     return {}
 
 
+def build_linearity(run_dir, out_dir):
+    """The linearity figure alone, from the folder that make linearity writes."""
+    path = Path(run_dir) / LINEARITY_RUN
+    results = read_linearity(path)
+    footer = (f"make datasheet-linearity (ustpa.datasheet) from {path}, transistors "
+              f"on the extracted core")
+    figure = plot_linearity(results, footer)
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out / "datasheet_linearity.png", dpi=DPI, pil_kwargs={"optimize": True})
+    print(out / "datasheet_linearity.png")
+    return {}
+
+
 def _parse(argv):
     parser = argparse.ArgumentParser(
         prog="python -m ustpa.datasheet",
         description="Datasheet plots from the spec folders of a sign-off run.")
     parser.add_argument("run_dir", help="sign-off run folder, normally build/signoff/ustpa")
     parser.add_argument("out_dir", help="folder for the PNG files, normally doc")
+    parser.add_argument("--linearity", action="store_true",
+                        help="only the IMD3 against output power figure, from the run "
+                             "folder of make linearity (normally build/linearity)")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     arguments = _parse(argv)
-    return run_command("datasheet", lambda: build(arguments.run_dir, arguments.out_dir))
+    command = build_linearity if arguments.linearity else build
+    return run_command("datasheet", lambda: command(arguments.run_dir, arguments.out_dir))
 
 
 if __name__ == "__main__":

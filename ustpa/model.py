@@ -37,7 +37,7 @@ TONE_SPACING       = 80e6
 TARGET_DBM         = 1.05
 ORDERS             = (3, 5, 7, 9)
 HOLD_EVERY         = 3        # every third step is held back to choose the order
-SHORT_ORDER        = 5        # fixed order for sweeps too short to hold steps back
+SHORT_ORDER        = 7        # fixed order for sweeps too short to hold steps back
 CHOICE_STEPS       = 8        # least steps for the order to be chosen
 
 NODES = {

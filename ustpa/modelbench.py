@@ -29,14 +29,15 @@ AUX_STEP = 0.010
 # then steps at the same spacing to FULL_MARGIN above the OFDM record's peak.
 # A sweep far into compression bends the fit and moved IMD3 by 1.6 dB at
 # ff_3v6_m20. The mismatch samples' short sweep is scaled the same way but
-# stops at SHORT_REACH, where its fifth-order fit followed the transistors
-# within 0.44 dB at the four corners; at a fixed 0.16 V top step it was 1.1 dB
-# optimistic at ff_3v6_m20.
+# stops at SHORT_REACH; at a fixed 0.16 V top step it was 1.1 dB optimistic at
+# ff_3v6_m20. With the 384 um aux section the stage's IMD3 lies near -53 dBc at
+# ss_3v0_m20, where a fifth-order fit on four steps read 2.3 dB optimistic and
+# a seventh-order fit on six steps 0.66 dB.
 FIRST_STEP  = 0.005
 DENSE_STEPS = 8
 DENSE_REACH = 1.5
 FULL_MARGIN = 1.25
-SHORT_STEPS = 4
+SHORT_STEPS = 6
 SHORT_REACH = 1.2
 
 # Step lengths (ns) and largest time step. Each step is read once its output

@@ -260,6 +260,6 @@ def test_order_is_chosen_on_held_back_steps():
 
 
 def test_short_sweep_keeps_the_fixed_order(tmp_path):
-    sweep = model.read_sweep(write_sweep(tmp_path / "short.raw", steps=STEPS[:5]))
+    sweep = model.read_sweep(write_sweep(tmp_path / "short.raw", steps=STEPS[:7]))
     identified = model.identify([sweep])
     assert identified.order == model.SHORT_ORDER and not identified.held_back

@@ -101,8 +101,9 @@ def test_short_sweep_follows_the_corner_gain(monkeypatch):
     for gain in (10.0, 18.0):
         amplitudes = modelbench.short_sweep(gain)
         top = modelbench.SHORT_REACH * modelbench.envelope_peak(gain)
-        assert len(amplitudes) == 5 and amplitudes[0] == modelbench.FIRST_STEP
+        assert len(amplitudes) == modelbench.SHORT_STEPS + 1 and amplitudes[0] == modelbench.FIRST_STEP
         assert amplitudes[-1] == pytest.approx(top, rel=1e-4)
         assert all(step > 0 for step in np.diff(amplitudes))
     deck = modelbench.short_deck(0.0, 12.0).splitlines()
-    assert "tran 10p 48n 0 10p" in deck
+    length = modelbench.FIRST_NS + modelbench.SHORT_STEPS * modelbench.SHORT_STEP_NS
+    assert f"tran 10p {length:g}n 0 10p" in deck
