@@ -3,8 +3,9 @@ bias_dc: ustpa_bias and its gate buffers, operating point, trim sweeps and casco
 * bias_dc.sp  ustpa_bias and gate buffers, operating point and trim sweeps
 *------------------------------------------------------------------------------
 
-.param code_main = 8
-.param code_aux  = 8
+.include $ROOT/benches/trim.inc
+.csparam held_main={code_main}
+.csparam held_aux={code_aux}
 
 xdut iref code_m0 code_m1 code_m2 code_m3 code_a0 code_a1 code_a2 code_a3
 +    vb_main_set vb_aux_set vb_drv ib_cas ib_buf_main ib_buf_aux casg_load vdd_drv vdd_pa 0 ustpa_bias
@@ -52,10 +53,10 @@ vd_aux   d_aux   0  0.9
 vd_drv   d_drv   0  1.2
 xmain  d_main  vb_main  0  0  sky130_fd_pr__nfet_01v8  l=0.15 w=320 nf=80
 +      ad=46.4 as=47.56 pd=343.2 ps=351.78
-xaux   d_aux   vb_aux   0  0  sky130_fd_pr__nfet_01v8  l=0.15 w=128 nf=32
-+      ad=18.56 as=19.72 pd=137.28 ps=145.86
-xdrv   d_drv   vb_drv   0  0  sky130_fd_pr__nfet_01v8  l=0.15 w=96 nf=16
-+      ad=13.92 as=15.66 pd=100.64 ps=113.22
+xaux   d_aux   vb_aux   0  0  sky130_fd_pr__nfet_01v8  l=0.15 w=384 nf=96
++      ad=55.68 as=56.84 pd=411.84 ps=420.42
+xdrv   d_drv   vb_drv   0  0  sky130_fd_pr__nfet_01v8  l=0.15 w=150 nf=25
++      ad=21.75 as=23.49 pd=157.25 ps=169.83
 
 .control
 set num_threads=1
@@ -86,7 +87,7 @@ let main_current = vector(16)
 let code         = 0
 let step         = 0
 
-* operating point at the mid codes
+* operating point at the trimmed codes
 op
 let vb_main_v  = v(vb_main)
 let vb_aux_v   = v(vb_aux)
@@ -146,8 +147,8 @@ while code < 16
   let main_current[code] = -i(vd_main)*1e3
   let code = code + 1
 end
-alterparam code_aux = 8
-alterparam code_main = 8
+alterparam code_aux = $&held_aux
+alterparam code_main = $&held_main
 reset
 
 * steps, monotonicity and the code nearest 0.66 V

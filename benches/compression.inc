@@ -16,7 +16,9 @@ echo "pin_dbm pout_dbm pdc_mw vds_cs_min_v vds_cs_peak_v vds_drv_peak_v vgd_cg_p
 * ramp: one small-signal step, then seven 1 dB steps around the expected knee
 *------------------------------------------------------------------------------
 * The knee is placed from the first step's gain and an expected OP1dB of
-* 15.5 dBm, so that the 1 dB point falls inside the 1 dB steps at every corner.
+* 16 dBm, so that the 1 dB point falls inside the 1 dB steps at every corner
+* and crossing. At 15.5 dBm the 25-finger driver's stage stayed short of 1 dB
+* at the top step at three crossings.
 set pin = -25
 set step = 0
 repeat 8
@@ -64,7 +66,7 @@ repeat 8
   let stage_comp = $stage_small - stage_gain
   echo "$pin $&pout $&pdc $&vcs_min $&vcs_max $&vdrv_max $&vgd_max $&drive_gain $&stage_gain $&drive_comp $&stage_comp" >> $table
   if $step = 0
-    let knee = 15.5 - (pout - $pin) + 1
+    let knee = 16.0 - (pout - $pin) + 1
     let first = knee - 5
     set pin = "$&first"
   else

@@ -8,14 +8,14 @@ Xdut d g_main g_aux casg 0 ustpa_pa_core
 *------------------------------------------------------------------------------
 * Supplies and bias
 *------------------------------------------------------------------------------
-* Gate levels are those that the trimmed bias gives at tt_3v3_27 (main 0.82 V,
-* aux 0.67 V) and are held at every corner, so the figure moves with the
+* Gate levels are those that the trimmed bias gives at tt_3v3_27 (main 0.81 V,
+* aux 0.70 V) and are held at every corner, so the figure moves with the
 * devices' own spread. Both gates carry the same AC drive, as the input
 * transformer's secondary feeds them in phase.
 vpa    vdd     0  {vdd}
 vdrain vdd     d  0
-vmain  g_main  0  dc 0.82 ac 1
-vaux   g_aux   0  dc 0.67 ac 1
+vmain  g_main  0  dc 0.81 ac 1
+vaux   g_aux   0  dc 0.70 ac 1
 vcasg  casg    0  1.88
 
 .control

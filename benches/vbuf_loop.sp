@@ -21,11 +21,11 @@ vinj_aux  sense_aux  vb_aux  dc 0 ac 0
 xiso   vb_main ct_main 0 sky130_fd_pr__res_high_po W=5.73 L=1.35
 xct    ct_main 0       sky130_fd_pr__cap_mim_m3_1 W=70.56 L=70.56
 cgate  ct_main 0       1.5p
-* aux: 1.15 kohm feed into the aux gate, coupled through 4 pF to the main
+* aux: 740 ohm feed into the aux gate, coupled through 12 pF to the main
 * gate, which sits on the secondary's return below the RF band
-xfeed  vb_aux g_aux 0  sky130_fd_pr__res_high_po W=0.69 L=1.32
-xcc    g_aux ct_main   sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6
-cgaux  g_aux 0         0.3p
+xfeed  vb_aux g_aux 0  sky130_fd_pr__res_high_po W=0.69 L=0.46
+xcc    g_aux ct_main   sky130_fd_pr__cap_mim_m3_1 W=77.4 L=77.4
+cgaux  g_aux 0         0.9p
 
 *------------------------------------------------------------------------------
 * Supplies, reference and code pins

@@ -17,7 +17,7 @@ xpmos_diode pmos_gate pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=40
 *------------------------------------------------------------------------------
 * The driver feed is 8% below 62.5 uA/um because the replica drain sits
 * near 0.92 V while the driver drain sits near 1.2 V.
-xfeed_drv  vb_drv    pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=690 nf=69 ad=101.5 as=101.5 pd=720.3 ps=720.3  $ 345 uA: 62.5 uA/um, 9.4 mA in the driver
+xfeed_drv  vb_drv    pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=690 nf=69 ad=101.5 as=101.5 pd=720.3 ps=720.3  $ 345 uA: 57.5 uA/um in the replica, about 9.4 mA in the 25-finger driver
 xfeed_main main_rep  pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=170 nf=17 ad=26.1  as=26.1  pd=185.2 ps=185.2  $ 85 uA, 21 uA/um in 4 um, the gm3 null of the main section
 xfeed_aux  aux_rep   pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=20  nf=2  ad=2.9   as=5.8   pd=20.58 ps=41.16  $ 10 uA, centre current adds 2.6 uA
 xfeed_ptat ptat_gate pmos_gate vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 l=1 w=30  nf=3  ad=5.8   as=5.8   pd=41.16 ps=41.16  $ 15 uA into the PTAT diode
