@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from ustpa import MeasureError, run_command, twotone
-from ustpa.modelbench import simulate
+from ustpa.modelbench import signoff_inputs, simulate
 
 ROOT    = Path.cwd()
 BENCHES = ROOT / "benches"
@@ -133,15 +133,9 @@ class Amplifier:
 
 
 def deck(title, amplifier, control):
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise MeasureError(f"{error.args[0]} is not set; run under signoff") from None
+    header, netlist, levels = signoff_inputs()
     _, code_aux = trim_codes()
     current, bias = PROBES[amplifier.kind]
-    levels = "".join(f".include {ROOT / 'netlist' / name}\n" for name in
-                     ("ustpa_bias_level.spice", "ustpa_rf_level.spice", "ustpa_top.spice"))
     return (f"{title}\n"
             f".include {header}\n"
             f".include {netlist}\n"

@@ -109,16 +109,22 @@ def shifted_top(top, harness, pins):
     return "\n".join(lines) + "\n"
 
 
-def _deck(title, aux_shift, body):
-    """Whole amplifier from its top level, or with the aux gate bias shifted."""
+def signoff_inputs():
+    """The sign-off header and netlist, and the includes of the product's levels."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
         raise MeasureError(f"{error.args[0]} is not set; run under signoff") from None
-    benches = ROOT / "benches"
     levels = "".join(f".include {ROOT / 'netlist' / name}\n" for name in
                      ("ustpa_bias_level.spice", "ustpa_rf_level.spice", "ustpa_top.spice"))
+    return header, netlist, levels
+
+
+def _deck(title, aux_shift, body):
+    """Whole amplifier from its top level, or with the aux gate bias shifted."""
+    header, netlist, levels = signoff_inputs()
+    benches = ROOT / "benches"
     if aux_shift == 0.0:
         circuit = f".include {benches / 'harness.inc'}\n"
     else:
