@@ -1085,3 +1085,173 @@ minutes and 7.6 minutes of wall time on 8 cores, against 44.6 and 6.9 minutes at
 
 ``make package`` at cdc8d57 took 14.7 CPU minutes and 5.7 minutes of wall time. Its figures
 are given in the datasheet (section 9).
+
+9 Wider aux section
+===================
+
+The aux section grew from 128 to 384 um (96 fingers of 4 um) in the drawn common centroid, so
+that the stage holds IMD3 at 1 dBm per tone at or below -40 dBc at every locked corner and
+range crossing and at or below -45 dBc at tt_3v3_27, within 50 mW of quiescent power. Figures
+below are on the extracted power stage and cascode buffer with trim codes main 7 and aux 12,
+from ``signoff run`` at 2f150e0 unless named otherwise. Scratch runs were made on copies of
+the tree and are named as such.
+
+9.1 What was built
+------------------
+
+The items below give each change with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - action
+     - test or run
+   * - W1
+     - The 128 um aux section held IMD3 at -38.5 dBc at ff_3v6_m20 and -39.0 dBc at
+       ss_3v0_85, and beat one shared bias by only 0.29 dB at tt_3v3_27.
+     - medium
+     - 96 aux fingers in the common-centroid row (the layout script's aux range widened to
+       32 to 128 fingers). The s straps stand 1.2 um further from the gate buses, which
+       took the extracted g_aux to s capacitance from 44.0 to 39.6 fF and 0.2 dB of IMD3.
+     - DRC and LVS of ``signoff run signoff/ustpa_pa_core.toml``; twotone -49.6, -52.0,
+       -44.8 and -43.5 dBc at tt_3v3_27, ss_3v0_m20, ss_3v0_85 and ff_3v6_m20
+   * - W2
+     - With 4 pF of coupling the wider section's gate load left the aux gate short of the
+       main gate's swing (scratch runs with the 16-finger driver, extracted core: -44.0 dBc
+       at tt_3v3_27 against -46.3 dBc with 12 pF).
+     - medium
+     - 12 pF aux coupling from the main gate, 740 ohm aux feed.
+     - twotone (W1); failure note on the lost aux swing for the cause of the earlier 1.6 dB
+   * - W3
+     - The wider section's gate load pulled the gate tank below the band (S21 17.2 dB and
+       S11 -8.1 dB at ss_3v0_85), and every retune of the input transformer toward the
+       band cost 1 to 6 dB of IMD3.
+     - high
+     - Input transformer unchanged. The driver has 25 fingers (9.4 mA) and 129 ohm of shunt
+       feedback.
+     - sp: S21 21.0 dB and S11 -12.5 dB worst (ss_3v0_85); failure note on the gate tank
+   * - W4
+     - After the change the settling bench refused the record at ss_3v0_m20, the model's
+       steps read 0.0244 % at ss_3v0_85 and the short sweep's model was 2.3 dB optimistic
+       at ss_3v0_m20.
+     - high
+     - Driver gate bias through 200 kohm with a 9.8 pF feedback capacitor, aux feed
+       740 ohm. Short sweep of six steps with a seventh-order fit.
+     - settle_error 0.057 %, model_settling 0.01994 %, mismatch_settling 0.01986 %, model
+       agreement 1.48 dB worst (tt_3v3_27)
+   * - W5
+     - The wider section and the driver add 8.6 mW of quiescent power, and the trim codes
+       set it.
+     - medium
+     - Own row pq_budget, 50 mW at tt_3v3_27. The reversed main code bits (held code 7
+       read as 14) now raise the stage current instead of lowering it, and the fault is
+       held by this row in place of model_imd3_ss_hot, which it no longer fails.
+     - pq_budget 48.2 mW; fault check: main_code_bits_reversed fails pq_budget
+   * - W6
+     - No bench gave IMD3 against output power, or the one-bias stage against its current.
+     - low
+     - ``make linearity`` (ustpa.linearity): both tables, the -30 dBc points by bisection
+       to 0.1 dB, and the one-bias sweep below the trim ladder.
+     - test_linearity; 9.3
+
+9.2 Review of the new stage
+---------------------------
+
+One reviewer with no part in the change read the requirements, the plan and the new stage as
+it stood just before 4c5140e, with the driver's feedback capacitor still at 3.2 pF, and worked
+the cases below through with runs on a copy of that tree (extracted core where marked,
+schematic otherwise). The findings and what was done are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - case
+     - severity
+     - action
+     - test or run
+   * - R1
+     - The held aux code 12 no longer sits near the IMD3 null at the fast corners. The best
+       code is 7 at ff_3v6_m20 (-49.2 against -43.7 dBc at code 12), 8 or lower at
+       ff_3v6_m20_rhi (-48.8 against -43.2 dBc) and 14 at ss_3v0_85 (-47.0 against
+       -45.2 dBc), and one step near code 12 moves IMD3 by 1.4 dB at ff_3v6_m20 (extracted
+       trim_drift runs). The row holds everywhere, worst -43.0 dBc at ff_3v6_m20_rhi.
+     - medium
+     - None yet. Code 12 gives the best worst case over the corners (code 11 gives
+       -43.5 dBc at ss_3v0_85, code 13 -42.4 dBc at ff_3v6_m20), and no single code can
+       follow a spread of best codes from 7 to 14 (about 80 mV), a process shift that the
+       PTAT ladder does not carry. An aux replica near the section's own density at the
+       held code would carry it; it was not tried.
+     - ``make trim-corners`` (9.3)
+   * - R2
+     - No planted circuit fault moved a model figure any more. The reversed main code bits
+       give -43.3 dBc at ss_3v0_85 on the transistors, far from the -30 dBc that the model
+       row holds.
+     - medium
+     - New planted fault: the main gate buffer takes its input from the aux tap, a wiring
+       slip between neighbouring nets. The reversed code bits stay, held by pq_budget.
+     - scratch model run on the patched copy: model IMD3 -19.9 dBc at ss_3v0_85 (row
+       -30 max); fault check of ``signoff run`` (9.3)
+   * - R3
+     - The compression ramp no longer reached 1 dB of compression at three range
+       crossings (0.98, 0.94 and 1.00 dB at the top step at ss_3v6_85_rlo_d162,
+       ss_3v6_85_rlo_d198 and ff_3v6_m20_rhi, extracted), so ``make crossings`` failed
+       there. The ramp expected an OP1dB of 15.5 dBm, and the 25-finger driver moved it to
+       16.5 dBm.
+     - low
+     - The ramp expects 16 dBm and keeps its eight steps.
+     - ``signoff run`` and ``make crossings`` (9.3)
+   * - R4
+     - The supply is switched on with no RF. The 200 kohm driver gate bias settles with a
+       time constant of about 4 us, so the gain came within 0.1 dB of its final value
+       13.5 us after the supplies at tt_3v3_27 and 18.1 us at ss_3v0_85, against under
+       5 us on 089af28. Supply currents never overshoot their final values.
+     - medium
+     - Stated in the datasheet. With the 9.8 pF feedback capacitor of the final stage the
+       same deck gives 22.1 us at tt_3v3_27 and 33.7 us at ss_3v0_85. No row covers
+       start-up time. A start-up switch across the bias resistor was not tried.
+     - start-up deck (supplies and iref ramped over 1 us, 150 us record), gain mapped from
+       the driver gate offset by an sp sweep, at 4c5140e
+   * - R5
+     - Two benches still held the old sizes: bias_dc judged the 128 um aux stand-in at
+       code 8, and vbuf_loop loaded the aux buffer with 1.15 kohm, 4 pF and 0.3 pF. On
+       copies with the new sizes both rows pass (vb_aux sigma 3.76 mV at code 12, aux
+       phase margin 78.5 degrees worst). The replica feed's comment gave 62.5 uA/um for
+       the replica, which runs at 57.5 uA/um.
+     - low
+     - bias_dc takes the trimmed codes and the new stand-ins, vbuf_loop the new aux load,
+       and the comment is corrected.
+     - bias_aux_sigma and vbuf_margin_aux of ``signoff run`` (9.3)
+
+The reviewer found no fault in the other cases run: device voltages up to 3 dB past OP1dB
+at ff_3v6_m20, ff_3v6_m20_rhi, ss_3v6_85_rlo_d198 and tt_3v3_27 (no thin-oxide terminal
+reaches 1.98 V, the aux gate to drain at most 1.80 V and the driver drain at most 1.79 V),
+IMD3 at the six crossings (-43.0 to -51.8 dBc, extracted), S-parameters and mu at the four
+corners and six crossings (S11 -12.45 dB worst, mu 1.0101 worst), quiescent power (48.2 mW
+at tt_3v3_27, 60.1 mW at ff_3v6_m20), the bonded sp bench at tt_3v3_27 and ff_3v6_m20
+(mu 1.036 and 1.043) and the supply step (gate biases within 1 mV, casg settled in 49 to
+50 ns). The mismatch, model and settling benches were not run in the review.
+
+9.3 Records
+-----------
+
+``signoff run`` of the three configurations at 2f150e0 on 2026-12-21 (``make signoff``)
+ended SIGNOFF PASS for each. The amplifier's rows are given in the README and the
+datasheet. Its four planted faults were caught: the reversed main code bits by pq_budget
+(62.4 mW at tt_3v3_27), the main gate buffer on the aux tap by model_imd3_ss_hot
+(-19.9 dBc), the feed resistor's decimal slip by function_tt (6.6 dB) and the RF grounds on
+the stage ground by package_mu (-0.13 at ff_3v6_m20, below 1 at three of the four corners).
+The run took 81.9 CPU minutes and 34 minutes of wall time while five other make targets
+shared the machine, so neither figure is a measurement of the run alone.
+
+``make trim`` at 4c5140e kept codes main 7 and aux 12 (-48.8 and -47.8 dBc at code 12 in
+its one-record search). ``make crossings``, ``make trim-corners``, ``make package``,
+``make mismatch-corners`` and ``make linearity`` ran at 2f150e0 and are recorded in
+``doc/crossings.rst``, the README and ``doc/linearity.rst``. ``make crossings`` exits with
+status 2 there, because ``signoff sim`` judges the tt_3v3_27 row pq_budget at the crossings
+as well (58.7 mW at ff_3v6_m20_rhi). ``make memory`` was not repeated on this stage.
