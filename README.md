@@ -151,12 +151,12 @@ were recorded on the stage with the 128 um aux section and were not repeated on 
 IMD3 against output power per tone, trimmed and with one bias, and the one-bias stage against
 its current are recorded in `doc/linearity.rst` (`make linearity`) and summarised below.
 
-The `.ci/run` of commit f099562 (this design, before this record was added) in a fresh clone
-with an empty HOME on 2026-12-21 passed 148 tests, ended SIGNOFF PASS for
+The `.ci/run` of commit 04b0a8b (this design, before this record was added) in a fresh clone
+with an empty HOME on 2026-12-21 passed 186 tests, ended SIGNOFF PASS for
 `signoff/ustpa.toml`, `signoff/ustpa_casbuf.toml` and `signoff/ustpa_pa_core.toml` and exited 0
-in 9.8 minutes on 8 cores (55.8 CPU minutes for the whole script). Its sign-off figures are
-those of the run above. The pending list holds only the MGTR stretch row, which gates
-nothing.
+in 10.8 minutes on 8 cores (65.7 CPU minutes for the whole script). Its sign-off figures are
+those of the run above, to the last printed digit. The pending list holds only the MGTR
+stretch row, which gates nothing.
 
 The CPU time of `signoff run signoff/ustpa.toml` (user plus system of the whole command by
 `/usr/bin/time`, on this 8-core machine with nothing else running) is listed below with the
