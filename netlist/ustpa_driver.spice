@@ -8,9 +8,9 @@
 * gain device
 XMdrv  out g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=150 nf=25
 + ad=21.75 as=23.49 pd=157.25 ps=169.83
-* 25 x 6 um: 9.4 mA at 62.5 uA/um. The driver's output impedance sets the
-* source impedance of the power stage's gates, and the wider aux section's
-* nonlinear gate charge made 2 to 4 dB more IMD3 with the 16-finger driver.
+* 25 x 6 um: 9.4 mA at 62.5 uA/um. With 16 fingers the stage with the 384 um
+* aux section read 4 to 5 dB more IMD3 at tt_3v3_27 and ss_3v0_85 and fell
+* short of 19 dB of gain at ss_3v0_85.
 
 * input coupling
 XCin   in g sky130_fd_pr__cap_mim_m3_1 W=60 L=60

@@ -36,9 +36,9 @@ XCca    g_main g_aux     sky130_fd_pr__cap_mim_m3_1    W=77.4 L=77.4
 * section, 4 pF left 2.3 dB of IMD3 at tt_3v3_27 (extracted core).
 XRba    vb_aux  g_aux  vss_pa sky130_fd_pr__res_high_po W=0.69 L=0.46
 * 740 ohm: 9 ns with the 12 pF. The 384 um section's mean gate current under
-* drive moved the gate 0.45 mV through 1.15 kohm and held the output 0.1 %
-* low for 20 ns at ss_3v0_m20. The stiffer driver makes the gate tank's extra
-* load cost 0.2 dB of gain.
+* drive moved the gate 0.45 mV through 1.15 kohm and held the output 0.13 %
+* low 6 ns after a step at ss_3v0_m20. The stiffer driver makes the gate
+* tank's extra load cost 0.2 dB of gain.
 
 *==============================================================================
 * Power stage and output transformer
