@@ -484,11 +484,7 @@ def build(run_dir, out_dir):
         "datasheet_evm.png":         plot_evm(modulation, fitted),
     }
 
-    out = Path(out_dir)
-    out.mkdir(parents=True, exist_ok=True)
-    for name, figure in figures.items():
-        figure.savefig(out / name, dpi=DPI, pil_kwargs={"optimize": True})
-        print(out / name)
+    _save(figures, out_dir)
 
     # The plots are the output, so run_command has no figures to print.
     return {}
@@ -500,12 +496,16 @@ def build_linearity(run_dir, out_dir):
     results = read_linearity(path)
     footer = (f"make datasheet-linearity (ustpa.datasheet) from {path}, transistors "
               f"on the extracted core")
-    figure = plot_linearity(results, footer)
+    _save({"datasheet_linearity.png": plot_linearity(results, footer)}, out_dir)
+    return {}
+
+
+def _save(figures, out_dir):
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out / "datasheet_linearity.png", dpi=DPI, pil_kwargs={"optimize": True})
-    print(out / "datasheet_linearity.png")
-    return {}
+    for name, figure in figures.items():
+        figure.savefig(out / name, dpi=DPI, pil_kwargs={"optimize": True})
+        print(out / name)
 
 
 def _parse(argv):
