@@ -14,18 +14,21 @@ aux code 14, with the levels corrected to 1 dBm per tone, the two-tone products 
 output were -41.0 and -41.9 dBc against -46.8 and -43.0 dBc untuned at its best code 10.
 Probes on the gate nodes put the rise at the gates. The main gate's own IM3 rose from
 -47.7 and -46.7 dBc of its tone to -44.9 and -45.4 dBc, while the driver output and the
-drain carried the same tone levels. The nonlinear gate charge of the two sections works
-into the gate tank's impedance, and a tank tuned to the band raises that impedance. Every
+drain carried the same tone levels. The likely cause, which no run has isolated, is the
+nonlinear gate charge of the two sections working into the gate tank's impedance, which a
+tank tuned to the band raises. A retuned scratch run with the aux gate driven from an
+ideal copy of the main gate's voltage, so that its charge no longer loads the tank, would
+decide it. Every
 T1 retune that was run (secondary 4.0 to 5.2 nH, primary 2.1 to 2.5 nH, primary capacitor
 0.13 to 0.65 pF) cost 1 to 6 dB of IMD3 at tt_3v3_27 or ss_3v0_85.
 
 Fix: T1 and its primary capacitor were left as they were, and the gain and the match came
-from the driver. At 25 fingers of 6 um (9.4 mA at the same density) it lowers the gates'
-source impedance. With the shunt feedback at 129 ohm it gave S21 20.1 dB and S11 -12.6 dB
-at ss_3v0_85 and 19.5 dB and -19.3 dB at ss_3v0_85_rlo in the same scratch runs. The
-stiffer driver also lowered IMD3. At main code 8 and aux code 10 a 22-finger driver read
--50.7 dBc at tt_3v3_27 and -46.7 dBc at ss_3v0_85 against -46.0 and -42.7 dBc with 16
-fingers. The cost is 3.4 mA from vdd_drv.
+from the driver, at 25 fingers of 6 um (9.4 mA at the same density). With the shunt
+feedback at 129 ohm it gave S21 20.1 dB and S11 -12.6 dB at ss_3v0_85 and 19.5 dB and
+-19.3 dB at ss_3v0_85_rlo in the same scratch runs. The stiffer driver also lowered IMD3.
+At main code 8 and aux code 10 a 22-finger driver read -50.7 dBc at tt_3v3_27 and
+-46.7 dBc at ss_3v0_85 against -46.0 and -42.7 dBc with 16 fingers. The cost is 3.4 mA
+from vdd_drv.
 
 Settling after the change
 -------------------------
